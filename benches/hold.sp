@@ -1,0 +1,80 @@
+hold staircase of the sample-and-hold
+.include cells/sh_top.sp
+
+* supplies, ramped from zero so that the start is defined
+vavdd avdd 0 pwl(0 0 100n {vdd})
+vdvdd dvdd 0 pwl(0 0 100n {vddl})
+vbench bench_dvdd 0 pwl(0 0 100n {vddl})
+ibias avdd ibias pwl(0 0 100n {ibias})
+
+* clock through 50 ohm and the logic's buffer
+vclock clock_source 0 pulse(0 {vddl} 10n 1n 1n 49n 100n)
+rclock clock_source clock_driver 50
+xbufclk clk clock_driver bench_dvdd 0 sg13g2_buf_1
+
+* control pins held by kit buffers: normal mode, trim code 100000
+xbufcal cal_en 0 bench_dvdd 0 sg13g2_buf_1
+xbufpre pre_rst 0 bench_dvdd 0 sg13g2_buf_1
+xbuflatch latch_clk 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim0 trim0 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim1 trim1 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim2 trim2 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim3 trim3 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim4 trim4 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim5 trim5 bench_dvdd bench_dvdd 0 sg13g2_buf_1
+xloadcmp cmp_load cmp bench_dvdd 0 sg13g2_buf_1
+
+* staircase, each level set 20 ns before the end of the hold before its sample
+vinp inp_source 0 pwl(0 1.65
++ 1180n 1.6500 1181n 2.1500
++ 1280n 2.1500 1281n 1.1500
++ 1380n 1.1500 1381n 2.1500
++ 1480n 2.1500 1481n 1.2410
++ 1580n 1.2410 1581n 2.0590
++ 1680n 2.0590 1681n 1.3320
++ 1780n 1.3320 1781n 1.9680
++ 1880n 1.9680 1881n 1.4225
++ 1980n 1.4225 1981n 1.8775
++ 2080n 1.8775 2081n 1.5135
++ 2180n 1.5135 2181n 1.7865
++ 2280n 1.7865 2281n 1.6045
++ 2380n 1.6045 2381n 1.6955)
+vinn inn_source 0 pwl(0 1.65
++ 1180n 1.6500 1181n 1.1500
++ 1280n 1.1500 1281n 2.1500
++ 1380n 2.1500 1381n 1.1500
++ 1480n 1.1500 1481n 2.0590
++ 1580n 2.0590 1581n 1.2410
++ 1680n 1.2410 1681n 1.9680
++ 1780n 1.9680 1781n 1.3320
++ 1880n 1.3320 1881n 1.8775
++ 1980n 1.8775 1981n 1.4225
++ 2080n 1.4225 2081n 1.7865
++ 2180n 1.7865 2181n 1.5135
++ 2280n 1.5135 2281n 1.6955
++ 2380n 1.6955 2381n 1.6045)
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+* next stage
+xloadp outp 0 cap_cmim w=25.8u l=25.8u
+xloadn outn 0 cap_cmim w=25.8u l=25.8u
+
+xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
++ trim0 trim1 trim2 trim3 trim4 trim5 cmp sh_top
+
+.csparam vdd={vdd}
+.csparam vddl={vddl}
+.options method=gear reltol=1e-4
+.control
+save clk v(inp_source) v(inn_source) outp outn xdut.xp xdut.xn xdut.ap xdut.an vavdd#branch vdvdd#branch
+tran 0.1n 2520n 1200n 0.5n
+wrdata hold.dat v(clk) v(inp_source,inn_source) v(outp,outn) v(xdut.xp,xdut.xn) v(xdut.ap,xdut.an)
+
+* supply power over the staircase
+meas tran avdd_current avg i(vavdd) from=1200n to=2500n
+meas tran dvdd_current avg i(vdvdd) from=1200n to=2500n
+let power_mw = -(avdd_current*vdd + dvdd_current*vddl)*1e3
+print power_mw
+.endc
+.end

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the
+plan, and who reported only faults that they could show with a failing case. The table keeps each
+finding with the fix that went into the plan and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A sign-only search truncates, so an offset 0.01 mV above a trim level ends a whole step
+       (0.51 mV, 0.55 mV at 85 C) away, and the OTA residual reaches the output times 1/beta.
+       The worst sum was 1.9 mV against the 1.5 mV limit.
+     - high
+     - A half-step cell in trim_dac is switched by CAL while calibrating and removed afterwards.
+       The budget is counted at the output with 1/beta, and the P1E switches have 10 um2 of gate
+       or more. The worst sum is 1.20 mV.
+     - The logic bench sweeps the offset over +-16 mV in 10 uV steps and at 0.01 mV above each
+       level. startup.offset_cal_mv on 8 seeds at every corner.
+   * - .ac and .noise had no operating point, because the summing nodes, CMC and the bootstrapped
+       gates touch only capacitors and gates. A summing node near 0 V cuts the input pair off.
+     - high
+     - In the small-signal benches only, 1 Tohm resistors set those nodes to their values at the
+       end of a hold in a transient run first. Nothing of the kind is in the IP or in a transient
+       bench.
+     - The stability bench and the model's noise runs print their operating point and fail
+       unless it lies within 10 mV of the transient.
+   * - The SC CMFB was clocked by P1 and P2, which calibration holds off, so after the supply ramp
+       the output common mode stayed about 0.7 V off through every decision.
+     - high
+     - cmfb_sc runs on CM1 and CM2, taken from CLK alone in every mode. The refresh ratio settles
+       0.7 V to 10 mV in 10 periods, during reset.
+     - startup at slow_cold from a supply ramp with no initial condition, printing the output
+       common mode at each latch decision and at the first hold.
+   * - Calibration took 48 periods, and a reset released on a clock edge could cost one more.
+     - medium
+     - The latch fires four periods after PRE_RST and the capture starts the next trial, so a
+       decision takes 5 periods. Bias and CMFB settle in reset. 39 periods, 3.9 us. The benches
+       release RST_N away from a clock edge.
+     - The logic bench asserts the exact count of periods from reset to VALID.
+       startup.first_valid_us at every corner.
+   * - Hold settling missed 1 mV at the slow corners. P2 closes 4.5 ns after the pin edge, each
+       output slews with half the tail, and 77 V/us left 1.4 to 1.6 mV at 40 ns.
+     - medium
+     - The budget counts from P2. The tail is 400 uA for 100 V/us or more at the slow corners,
+       and beta times the unity-gain frequency is 48 MHz or more at slow_hot.
+     - hold.settle_err_mv at slow_cold and slow_hot, and stability.ugf_mhz at every corner.
+   * - The pedestal still held a finite-gain term: with 66 dB of gain and beta of 0.8, ideal
+       switches read 0.25 mV, and the model counted the gain error twice (1.6 dB of HD3).
+     - high
+     - The pedestal is Vout - Vin - Vx/beta with beta measured in the same run, and the model
+       divides by 1 + 1/(A beta) once. The OTA has 70 dB or more at both ends of the swing.
+     - A unit test of the measurement on a synthetic record with A = 2000, Cp/Cs = 0.25 and no
+       charge error. The hold bench prints A at both ends of the staircase.
+   * - CI could pass 30 minutes: 36 start-up runs, the HD3 transient at four corners and the model
+       fault fit in 30 minutes on 8 cores only if a 5 us whole-circuit transient takes 3 minutes
+       or less.
+     - medium
+     - Every whole-circuit transient is kept to 3 minutes or less on one thread, startup stops
+       after the first valid hold, and the model fault aims at a row at typical only.
+     - The CPU time of every bench, recorded in the design notes, and the time of a whole CI run.
+
+The wide-metal spacing rules and LU.b are judged by the kit's own DRC decks in the sign-off run,
+so the project writes no script that measures them again.

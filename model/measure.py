@@ -1,0 +1,178 @@
+"""Measurements on simulated records"""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# ngspice records
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file, as {name: array}, with 'time' first.
+
+    wrdata writes a time column before every vector. Each of those must agree
+    with the first, and every line must hold the same count of numbers.
+    """
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    width = 2 * len(names)
+    if not rows:
+        raise MeasurementError(f"{path} holds no data")
+    try:
+        table = np.array([[float(word) for word in row] for row in rows if len(row) == width])
+    except ValueError:
+        raise MeasurementError(f"{path} holds a line that is not numbers") from None
+    if len(table) != len(rows):
+        raise MeasurementError(f"{path} has lines with other than {width} columns")
+    times = table[:, 0::2]
+    if not np.allclose(times, times[:, :1], rtol=0, atol=1e-15):
+        raise MeasurementError(f"{path} has columns on different time points")
+    if np.any(np.diff(times[:, 0]) <= 0):
+        raise MeasurementError(f"{path} has time that does not increase")
+    record = {"time": times[:, 0]}
+    record.update({name: table[:, 2 * index + 1] for index, name in enumerate(names)})
+    return record
+
+
+def value_at(time, wave, instant):
+    """Linear interpolation of wave at instant, which must lie inside the record."""
+    if not time[0] <= instant <= time[-1]:
+        raise MeasurementError(f"{instant:.4g} s lies outside the record ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return float(np.interp(instant, time, wave))
+
+
+def crossings(time, wave, level, falling):
+    """Times at which wave crosses level in one direction, by linear interpolation."""
+    above = wave > level
+    if falling:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+# spectra
+
+def aliased_bin(harmonic, signal_bin, points):
+    folded = (harmonic * signal_bin) % points
+    return min(folded, points - folded)
+
+
+def spectrum(samples, signal_bin):
+    """Power in each bin of a coherent record (no window), one-sided, in V2 of sine power.
+
+    The record must hold a whole number of input periods, with signal_bin and the
+    record length coprime, so that every harmonic falls in a bin of its own.
+    """
+    samples = np.asarray(samples, dtype=float)
+    points = len(samples)
+    if points < 8 or not np.all(np.isfinite(samples)):
+        raise MeasurementError("a spectrum needs at least 8 finite samples")
+    if math.gcd(signal_bin, points) != 1 or not 0 < signal_bin < points / 2:
+        raise MeasurementError(f"bin {signal_bin} is not coherent in {points} points")
+    amplitude = np.abs(np.fft.rfft(samples)) / points
+    power = 2 * amplitude ** 2
+    power[0] = amplitude[0] ** 2
+    if points % 2 == 0:
+        power[-1] = amplitude[-1] ** 2
+    return power
+
+
+def harmonic_dbc(samples, signal_bin, harmonic):
+    power = spectrum(samples, signal_bin)
+    points = len(samples)
+    return 10 * math.log10(power[aliased_bin(harmonic, signal_bin, points)] / power[signal_bin])
+
+
+def sfdr_db(samples, signal_bin):
+    """Signal power over the largest other bin, DC excluded."""
+    power = spectrum(samples, signal_bin)
+    spurs = np.delete(power, [0, signal_bin])
+    largest = spurs.max()
+    if largest <= 0:
+        raise MeasurementError("the record has no spur at all, so its SFDR is not defined")
+    return 10 * math.log10(power[signal_bin] / largest)
+
+
+def signal_power(samples, signal_bin):
+    return float(spectrum(samples, signal_bin)[signal_bin])
+
+
+# held samples
+
+def hold_figures(record, edges, levels, settle_at=40e-9, final_at=49e-9):
+    """Held error, settling error and pedestal of a staircase, all differential.
+
+    record holds time, out (Vout), x (summing nodes) and ap (flip-side plates),
+    each as differential waves, and edges the hold edges (falling CLK at the pin)
+    whose sample is levels[k]. beta comes from charge conservation on the floating
+    summing nodes within each hold, dVx = beta dVap, taken between the end of the
+    hold and the instant where the plate lies farthest from its final value (just
+    after the flip switch shares its charge with the reset output).
+    """
+    if len(edges) != len(levels):
+        raise MeasurementError(f"{len(edges)} hold edges for {len(levels)} levels")
+    if not 0 < settle_at < final_at:
+        raise MeasurementError("the settling instant must come before the final one")
+    time = record["time"]
+    rows = []
+    for edge, level in zip(edges, levels):
+        out_final = value_at(time, record["out"], edge + final_at)
+        out_settle = value_at(time, record["out"], edge + settle_at)
+        x_final = value_at(time, record["x"], edge + final_at)
+        ap_final = value_at(time, record["ap"], edge + final_at)
+        window = np.nonzero((time >= edge) & (time <= edge + final_at))[0]
+        if len(window) < 10:
+            raise MeasurementError(f"the hold at {edge:.4g} s has only {len(window)} points")
+        farthest = window[np.argmax(np.abs(record["ap"][window] - ap_final))]
+        moved_x = x_final - record["x"][farthest]
+        moved_ap = ap_final - record["ap"][farthest]
+        if abs(moved_ap) < 1e-3:
+            raise MeasurementError(f"the flip plate moved only {moved_ap * 1e3:.3g} mV in the hold at {edge:.4g} s")
+        beta = moved_x / moved_ap
+        if not 0.3 < beta <= 1.0:
+            raise MeasurementError(f"beta of {beta:.3g} in the hold at {edge:.4g} s is not physical")
+        rows.append({
+            "edge": edge, "level": level, "out": out_final, "x": x_final, "beta": beta,
+            "held_err": out_final - level,
+            "settle_err": out_settle - out_final,
+        })
+    beta = float(np.mean([row["beta"] for row in rows]))
+    for row in rows:
+        row["pedestal"] = row["out"] - row["level"] - row["x"] / beta
+    pedestals = [row["pedestal"] for row in rows]
+    ordered = sorted(rows, key=lambda row: row["level"])
+    return {
+        "gain_low": incremental_gain(ordered[0], next_level(ordered[0], ordered[1:])),
+        "gain_high": incremental_gain(ordered[-1], next_level(ordered[-1], ordered[-2::-1])),
+        "rows": rows,
+        "beta": beta,
+        "held_err": max(abs(row["held_err"]) for row in rows),
+        "settle_err": max(abs(row["settle_err"]) for row in rows),
+        "ped_var": max(pedestals) - min(pedestals),
+    }
+
+
+def next_level(end, others):
+    """The first of others whose level differs from the end's by 10 mV or more."""
+    for row in others:
+        if abs(row["level"] - end["level"]) >= 10e-3:
+            return row
+    raise MeasurementError("the staircase has no second level near its end")
+
+
+def incremental_gain(end, neighbour):
+    """OTA gain between two held levels, A = -dVout/dVx, free of the offset."""
+    moved_x = end["x"] - neighbour["x"]
+    if moved_x == 0:
+        raise MeasurementError("the summing nodes did not move between two levels")
+    return -(end["out"] - neighbour["out"]) / moved_x

@@ -1,0 +1,161 @@
+"""Tests of the measurement code"""
+
+import math
+
+import numpy as np
+import pytest
+
+from model.measure import (MeasurementError, crossings, harmonic_dbc, hold_figures, read_wrdata,
+                           sfdr_db, signal_power, spectrum, value_at)
+
+
+def tone(points, signal_bin, harmonics=()):
+    phase = 2 * np.pi * signal_bin * np.arange(points) / points
+    wave = np.sin(phase)
+    for order, amplitude in harmonics:
+        wave += amplitude * np.sin(order * phase + 0.3)
+    return wave
+
+
+# spectra
+
+def test_sine_power_is_half_the_square_of_its_amplitude():
+    assert signal_power(2 * tone(64, 31), 31) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_third_harmonic_read_where_it_aliases():
+    samples = tone(64, 31, [(3, 1e-3)])
+    assert harmonic_dbc(samples, 31, 3) == pytest.approx(-60.0, abs=1e-6)
+    assert harmonic_dbc(samples, 31, 2) < -250
+
+
+def test_sfdr_takes_the_largest_spur_in_either_order():
+    first = tone(4096, 2047, [(3, 1e-3), (5, 1e-4)])
+    second = tone(4096, 2047, [(3, 1e-4), (5, 1e-3)])
+    assert sfdr_db(first, 2047) == pytest.approx(60.0, abs=1e-6)
+    assert sfdr_db(second, 2047) == pytest.approx(60.0, abs=1e-6)
+
+
+def test_sfdr_sees_a_factor_of_two():
+    assert sfdr_db(tone(4096, 2047, [(3, 2e-3)]), 2047) == pytest.approx(60 - 20 * math.log10(2), abs=1e-6)
+
+
+def test_spectrum_refuses_incoherent_or_broken_records():
+    with pytest.raises(MeasurementError):
+        spectrum(tone(64, 32), 32)
+    broken = tone(64, 31)
+    broken[5] = math.nan
+    with pytest.raises(MeasurementError):
+        spectrum(broken, 31)
+    with pytest.raises(MeasurementError):
+        spectrum([1.0, 2.0], 1)
+
+
+# waveform helpers
+
+def test_crossings_tell_falling_from_rising_edges():
+    time = np.linspace(0, 200e-9, 2001)
+    clock = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * 10e6 * time + 1e-3))
+    falling = crossings(time, clock, 0.6, falling=True)
+    rising = crossings(time, clock, 0.6, falling=False)
+    assert falling[0] == pytest.approx(50e-9, abs=0.2e-9)
+    assert rising[0] == pytest.approx(100e-9, abs=0.2e-9)
+
+
+def test_value_outside_the_record_fails():
+    time = np.array([0.0, 1.0])
+    with pytest.raises(MeasurementError):
+        value_at(time, time, 1.5)
+
+
+def test_wrdata_reads_columns(tmp_path):
+    path = tmp_path / "record.dat"
+    path.write_text(" 0 1 0 2\n 1e-9 3 1e-9 4\n")
+    record = read_wrdata(path, ["a", "b"])
+    assert list(record["b"]) == [2.0, 4.0]
+
+
+@pytest.mark.parametrize("text", ["", " 0 1 0\n", " 0 1 0 x\n", " 0 1 0 2\n 0 3 0 4\n", " 0 1 0 2\n 1 3 2 4\n"])
+def test_wrdata_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "record.dat"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        read_wrdata(path, ["a", "b"])
+
+
+def test_wrdata_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "absent.dat", ["a"])
+
+
+# held samples
+
+def staircase(levels, gain=2000.0, cp_over_cs=0.25, charge=lambda level: 0.0, settle=lambda level: 0.0):
+    """A synthetic hold record that obeys charge conservation on the summing nodes."""
+    beta = 1 / (1 + cp_over_cs)
+    period = 100e-9
+    time = np.arange(0, period * len(levels) + period, 0.5e-9)
+    out = np.zeros_like(time)
+    x = np.zeros_like(time)
+    ap = np.zeros_like(time)
+    edges = []
+    for index, level in enumerate(levels):
+        edge = index * period + 50e-9
+        edges.append(edge)
+        # reset output, flip at 3 ns, then Vout (1 + 1/(A beta)) = Vin + ped
+        # and Vx = beta (Vap - Vin - ped) by charge conservation
+        final = (level + charge(level)) / (1 + 1 / (gain * beta))
+        window = (time >= edge) & (time < edge + 50e-9)
+        elapsed = time[window] - edge
+        flipped = elapsed >= 3e-9
+        approach = final + settle(level) * np.exp(-(elapsed - 40e-9) / 5e-9) * (elapsed > 20e-9)
+        moving = np.where(flipped, approach * np.minimum(1, (elapsed - 3e-9) / 5e-9), 0.0)
+        out[window] = moving
+        ap[window] = np.where(flipped, moving, level)
+        x[window] = beta * (ap[window] - level - charge(level))
+    return {"time": time, "out": out, "x": x, "ap": ap}, edges, beta
+
+
+LEVELS = [-1.0, 1.0, -0.818, 0.818, -0.636, 0.636, -0.455, 0.455, -0.273, 0.273, -0.091, 0.091]
+
+
+def test_finite_gain_alone_leaves_no_pedestal():
+    record, edges, _ = staircase(LEVELS)
+    result = hold_figures(record, edges, LEVELS)
+    assert result["ped_var"] < 0.01e-3
+
+
+def test_pedestal_variation_is_the_spread_of_the_charge_error():
+    record, edges, _ = staircase(LEVELS, charge=lambda level: 0.4e-3 * level ** 3)
+    result = hold_figures(record, edges, LEVELS)
+    assert result["ped_var"] == pytest.approx(0.8e-3, rel=0.02)
+
+
+def test_held_error_and_settling_pick_the_worst_level_in_either_order():
+    settle = {0.455: 0.7e-3, -0.273: -0.3e-3}
+    for order in (LEVELS, LEVELS[::-1]):
+        record, edges, _ = staircase(order, settle=lambda level: settle.get(level, 0.0))
+        result = hold_figures(record, edges, order)
+        assert result["settle_err"] == pytest.approx(0.7e-3 * (1 - math.exp(-9 / 5)), rel=0.02)
+        assert result["held_err"] == pytest.approx(1 / 1601, rel=0.02)
+
+
+def test_beta_comes_out_of_charge_conservation():
+    record, edges, beta = staircase(LEVELS, cp_over_cs=0.5)
+    assert hold_figures(record, edges, LEVELS)["beta"] == pytest.approx(beta, rel=1e-3)
+
+
+def test_gain_at_the_ends_of_the_swing():
+    levels = [1.0] + LEVELS
+    record, edges, _ = staircase(levels, gain=3000.0)
+    result = hold_figures(record, edges, levels)
+    assert result["gain_low"] == pytest.approx(3000.0, rel=0.01)
+    assert result["gain_high"] == pytest.approx(3000.0, rel=0.01)
+
+
+def test_hold_figures_refuse_a_short_record():
+    record, edges, _ = staircase(LEVELS)
+    with pytest.raises(MeasurementError):
+        hold_figures(record, edges + [edges[-1] + 100e-9], LEVELS + [0.5])
+    with pytest.raises(MeasurementError):
+        hold_figures(record, edges[:-1], LEVELS)
