@@ -28,14 +28,23 @@ xbmn avdd 0 p1b p1 gdn an boot_drv cw=11.5u cl=11.5u
 
 xdut inp inn ap an xp xn gp gn gdp gdn 0 sampler
 
+.csparam ilevel={ilevel}
 .options method=gear reltol=1e-4
-.save v(inp) v(ap) v(gp)
-.tran 1n {500n+tramp}
-.meas tran ron_1v0 find par('(v(inp)-v(ap))/ilevel') at=500n
-.meas tran ron_1v15 find par('(v(inp)-v(ap))/ilevel') at={500n+tramp*0.15/1.4}
-.meas tran ron_1v65 find par('(v(inp)-v(ap))/ilevel') at={500n+tramp*0.65/1.4}
-.meas tran ron_2v15 find par('(v(inp)-v(ap))/ilevel') at={500n+tramp*1.15/1.4}
-.meas tran ron_2v4 find par('(v(inp)-v(ap))/ilevel') at={500n+tramp}
-.meas tran vgs_1v15 find par('v(gp)-v(inp)') at={500n+tramp*0.15/1.4}
-.meas tran vgs_2v15 find par('v(gp)-v(inp)') at={500n+tramp*1.15/1.4}
+.control
+save v(inp) v(ap) v(gp)
+tran 1n 5500n
+let ron = (v(inp) - v(ap))/ilevel
+let vgs = v(gp) - v(inp)
+wrdata ron.dat v(inp) ron vgs
+
+* worst on-resistance across the input range, 1.15 to 2.15 V
+meas tran ron_max_ohm max ron from=607n to=4607n
+
+* on-resistance at the ends and the middle of the range
+meas tran ron_1v15 find ron when v(inp)=1.15
+meas tran ron_1v65 find ron when v(inp)=1.65
+meas tran ron_2v15 find ron when v(inp)=2.15
+meas tran vgs_1v15 find vgs when v(inp)=1.15
+meas tran vgs_2v15 find vgs when v(inp)=2.15
+.endc
 .end

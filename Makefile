@@ -1,0 +1,32 @@
+# jewelholdfront build, tests and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build test signoff check crossings plots clean
+
+all: build
+
+# co-simulation library of the calibration logic
+build: build/logic/cal_sar_cosim.so
+
+build/logic/cal_sar_cosim.so: rtl/cal_sar.sv rtl/cal_sar_cosim.sv tests/cosim/build_cosim.sh
+	tests/cosim/build_cosim.sh
+
+# unit tests of the measurement code and the model, generated files, logic benches
+test: build
+	$(PYTHON) -m pytest -q tests
+	$(PYTHON) tools/make_hold_loop.py --check
+	tb/run_logic.sh
+
+# every configuration, whole
+signoff: build
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build
