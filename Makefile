@@ -1,17 +1,21 @@
 # jewelholdfront build, tests and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build test signoff check crossings plots clean
 
 all: build
 
-# co-simulation library of the calibration logic
-build: build/logic/cal_sar_cosim.so
+# co-simulation library of the calibration logic, and the drawn sampler
+build: build/logic/cal_sar_cosim.so build/gds/sampler.gds
 
 build/logic/cal_sar_cosim.so: rtl/cal_sar.sv rtl/cal_sar_cosim.sv tests/cosim/build_cosim.sh
 	tests/cosim/build_cosim.sh
+
+build/gds/sampler.gds: layout/sampler.py
+	$(PYTHON_EXE) layout/sampler.py $@
 
 # unit tests of the measurement code and the model, generated files, logic benches
 test: build

@@ -1,22 +1,6 @@
-* Top level with the OTA outputs on pins OAP and OAN
+* Analog part of the top level, phases and trim as pins
 * Written by tools/make_hold_loop.py from cells/sh_top.sp. Do not edit.
-.subckt hold_loop AVDD DVDD VSS IBIAS CLK INP INN OUTP OUTN CAL_EN PRE_RST LATCH_CLK
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CMP OAP OAN
-
-* level shifters from the logic
-xlsclk AVDD DVDD VSS CLK clock clockb ls_up
-xlscal AVDD DVDD VSS CAL_EN cal calb ls_up
-xlspre AVDD DVDD VSS PRE_RST pre preb ls_up
-xlslatch AVDD DVDD VSS LATCH_CLK latch latchb ls_up
-xlstrim0 AVDD DVDD VSS TRIM0 t0 t0b ls_up
-xlstrim1 AVDD DVDD VSS TRIM1 t1 t1b ls_up
-xlstrim2 AVDD DVDD VSS TRIM2 t2 t2b ls_up
-xlstrim3 AVDD DVDD VSS TRIM3 t3 t3b ls_up
-xlstrim4 AVDD DVDD VSS TRIM4 t4 t4b ls_up
-xlstrim5 AVDD DVDD VSS TRIM5 t5 t5b ls_up
-
-* phases
-xclkgen AVDD VSS clock cal pre p1 p1b p1e p2 p2b pr prb cm1 cm1b cm2 cm2b clkgen
+.subckt hold_loop AVDD VSS IBIAS INP INN OUTP OUTN OAP OAN p1 p1b p1e p2 p2b pr prb cm1 cm1b cm2 cm2b t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b cal calb latch
 
 * bootstrap drivers, source and drain side of each main switch, and the dummies
 xbootsp AVDD VSS p1 p1b gp INP boot_drv
@@ -45,7 +29,6 @@ xtrim AVDD VSS vbt t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b cal calb foldp fold
 
 * comparator back to the logic
 xlatch AVDD VSS OUTP OUTN latch qp qn sa_latch
-xlsdown AVDD DVDD VSS qp CMP ls_down
 
 * references
 xbias AVDD VSS IBIAS vbn vbcn vbcp vbp vbt vcmb bias_gen

@@ -176,3 +176,23 @@ def incremental_gain(end, neighbour):
     if moved_x == 0:
         raise MeasurementError("the summing nodes did not move between two levels")
     return -(end["out"] - neighbour["out"]) / moved_x
+
+
+def chord_gain(vid, vod, outputs):
+    """Large-signal gain Vod / (Vid - Vos) of a DC transfer at each requested output level.
+
+    The closed loop settles where Vx = -Vout / A with A this chord gain, not the slope.
+    Vos is the input where the output crosses zero. At zero output the chord is the slope.
+    """
+    vid, vod = np.asarray(vid, dtype=float), np.asarray(vod, dtype=float)
+    if len(vid) < 5 or np.any(np.diff(vod) <= 0) or np.any(np.diff(vid) <= 0):
+        raise MeasurementError("the transfer must rise with its input at five points or more")
+    outputs = np.asarray(outputs, dtype=float)
+    if outputs.min() < vod[0] or outputs.max() > vod[-1] or not vod[0] < 0 < vod[-1]:
+        raise MeasurementError("the transfer does not cover the output levels and zero")
+    offset = np.interp(0.0, vod, vid)
+    inputs = np.interp(outputs, vod, vid)
+    slope = np.interp(0.0, vod, np.gradient(vod, vid))
+    moved = inputs - offset
+    small = np.abs(outputs) < 1e-6
+    return np.where(small, slope, outputs / np.where(small, 1.0, moved))

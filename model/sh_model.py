@@ -48,8 +48,8 @@ def polynomial(x, y, degree):
     return np.polynomial.Polynomial.fit(x, y, degree)
 
 
-def inside(x, axis, name):
-    if np.min(x) < axis[0] - 1e-9 or np.max(x) > axis[-1] + 1e-9:
+def inside(x, axis, name, margin=1e-9):
+    if np.min(x) < axis[0] - margin or np.max(x) > axis[-1] + margin:
         raise MeasurementError(f"the signal leaves the range of {name} ({axis[0]:.3g} to {axis[-1]:.3g})")
 
 
@@ -71,7 +71,8 @@ def held_samples(blocks, points, signal_bin):
     sampled = sides[0] - sides[1]
 
     # add the charge error, then the finite-gain division Vout = (Vs + ped) / (1 + 1/(A beta))
-    inside(sampled, blocks.pedestal_in, "the pedestal table")
+    # the staircase ends at the full-scale input, so allow the fit 20 mV past it
+    inside(sampled, blocks.pedestal_in, "the pedestal table", margin=0.02)
     charged = sampled + pedestal(sampled)
     held = charged
     for _ in range(4):

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from model.measure import (MeasurementError, crossings, harmonic_dbc, hold_figures, read_wrdata,
+from model.measure import (MeasurementError, chord_gain, crossings, harmonic_dbc, hold_figures, read_wrdata,
                            sfdr_db, signal_power, spectrum, value_at)
 
 
@@ -159,3 +159,25 @@ def test_hold_figures_refuse_a_short_record():
         hold_figures(record, edges + [edges[-1] + 100e-9], LEVELS + [0.5])
     with pytest.raises(MeasurementError):
         hold_figures(record, edges[:-1], LEVELS)
+
+
+# gain of a DC transfer
+
+def test_chord_gain_of_a_cubic_transfer():
+    # vod = A0 u - k u^3 about the offset, so the chord at u is A0 - k u^2 while the slope is A0 - 3 k u^2
+    offset, a0, k = 0.4e-3, 8000.0, 4e10
+    vid = np.linspace(offset - 0.2e-3, offset + 0.2e-3, 401)
+    u = vid - offset
+    vod = a0 * u - k * u ** 3
+    outputs = np.array([-1.0, 0.0, 0.5])
+    inputs = np.interp(outputs, vod, vid) - offset
+    expected = a0 - k * inputs ** 2
+    assert chord_gain(vid, vod, outputs) == pytest.approx(expected, rel=1e-4)
+
+
+def test_chord_gain_refuses_a_transfer_that_misses_the_levels():
+    vid = np.linspace(-1e-4, 1e-4, 11)
+    with pytest.raises(MeasurementError):
+        chord_gain(vid, 1000 * vid, [0.5])
+    with pytest.raises(MeasurementError):
+        chord_gain(vid, -8000 * vid, [0.5])

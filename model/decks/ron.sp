@@ -1,0 +1,54 @@
+input switch on-resistance against input, in the top level
+.include cells/sh_top.sp
+
+.param ilevel=200u
+
+* supplies, ramped from zero so that the start is defined
+vavdd avdd 0 pwl(0 0 100n {vdd})
+vdvdd dvdd 0 pwl(0 0 100n {vddl})
+vbench bench_dvdd 0 pwl(0 0 100n {vddl})
+ibias avdd ibias pwl(0 0 100n 0 200n {ibias})
+
+* five periods that charge the bootstrap capacitors, then the clock stays high (sampling)
+vclock clock_source 0 pulse({vddl} 0 60n 1n 1n 49n 100n 5)
+rclock clock_source clock_driver 50
+xbufclk clk clock_driver bench_dvdd 0 sg13g2_buf_1
+
+* control pins held by kit buffers: normal mode, trim code 100000
+xbufcal cal_en 0 bench_dvdd 0 sg13g2_buf_1
+xbufpre pre_rst 0 bench_dvdd 0 sg13g2_buf_1
+xbuflatch latch_clk 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim0 trim0 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim1 trim1 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim2 trim2 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim3 trim3 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim4 trim4 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim5 trim5 bench_dvdd bench_dvdd 0 sg13g2_buf_1
+xloadcmp cmp_load cmp bench_dvdd 0 sg13g2_buf_1
+
+* slow input ramp on the P side through 50 ohm, test current drawn from the flip plate
+vinp inp_source 0 pwl(0 0 100n 1.0 600n 1.0 5600n 2.4)
+vinn inn_source 0 pwl(0 0 100n 1.65)
+rinp inp_source inp 50
+rinn inn_source inn 50
+itest xdut.ap 0 pwl(0 0 560n 0 570n {ilevel})
+
+* next stage
+xloadp outp 0 cap_cmim w=25.8u l=25.8u
+xloadn outn 0 cap_cmim w=25.8u l=25.8u
+
+xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
++ trim0 trim1 trim2 trim3 trim4 trim5 cmp sh_top
+
+.csparam ilevel={ilevel}
+.options method=gear reltol=1e-4
+.control
+save v(inp) v(xdut.ap) v(xdut.gp)
+tran 1n 5600n 0 5n
+let ron = (v(inp) - v(xdut.ap))/ilevel
+let vgs = v(xdut.gp) - v(inp)
+wrdata ron.dat v(inp) ron vgs
+meas tran ron_max_ohm max ron from=707n to=4707n
+meas tran vgs_min min vgs from=707n to=4707n
+.endc
+.end

@@ -1,0 +1,46 @@
+coherent sine through the sample-and-hold, 64 samples
+.include cells/sh_top.sp
+
+* supplies, ramped from zero so that the start is defined
+vavdd avdd 0 pwl(0 0 100n {vdd})
+vdvdd dvdd 0 pwl(0 0 100n {vddl})
+vbench bench_dvdd 0 pwl(0 0 100n {vddl})
+ibias avdd ibias pwl(0 0 100n 0 200n {ibias})
+
+* clock through 50 ohm and the logic's buffer
+vclock clock_source 0 pulse(0 {vddl} 10n 1n 1n 49n 100n)
+rclock clock_source clock_driver 50
+xbufclk clk clock_driver bench_dvdd 0 sg13g2_buf_1
+
+* control pins held by kit buffers: normal mode, trim code 100000
+xbufcal cal_en 0 bench_dvdd 0 sg13g2_buf_1
+xbufpre pre_rst 0 bench_dvdd 0 sg13g2_buf_1
+xbuflatch latch_clk 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim0 trim0 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim1 trim1 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim2 trim2 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim3 trim3 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim4 trim4 0 bench_dvdd 0 sg13g2_buf_1
+xbuftrim5 trim5 bench_dvdd bench_dvdd 0 sg13g2_buf_1
+xloadcmp cmp_load cmp bench_dvdd 0 sg13g2_buf_1
+
+* 2 Vpp differential at 31/64 of the clock, 1.65 V common mode, through 50 ohm
+vinp inp_source 0 sin(1.65 0.5 4.84375meg 0 0 0)
+vinn inn_source 0 sin(1.65 -0.5 4.84375meg 0 0 0)
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+* next stage
+xloadp outp 0 cap_cmim w=25.8u l=25.8u
+xloadn outn 0 cap_cmim w=25.8u l=25.8u
+
+xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
++ trim0 trim1 trim2 trim3 trim4 trim5 cmp sh_top
+
+.options method=gear reltol=1e-4 klu
+.control
+save clk outp outn
+tran 0.5n 7200n 750n 2n
+wrdata tran64.dat v(clk) v(outp,outn)
+.endc
+.end
