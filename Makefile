@@ -32,5 +32,9 @@ signoff: build
 
 check: test signoff
 
+# block benches at the crossings of the ranges, outside CI; records doc/crossings.md
+crossings:
+	$(PYTHON) tools/crossings.py
+
 clean:
 	rm -rf build

@@ -10,16 +10,8 @@ xbootsn AVDD VSS p1 p1b gn INN boot_drv
 xbootdn AVDD VSS p1 p1b gn an boot_drv
 xbootmn AVDD VSS p1b p1 gdn an boot_drv cw=11.5u cl=11.5u
 
-* sampler and its wire loads, which the extracted layout replaces
+* sampler, drawn, so its wire loads come from its extracted layout
 xsampler INP INN ap an xp xn gp gn gdp gdn VSS sampler
-xwireap ap VSS cparasitic c=15f
-xwirean an VSS cparasitic c=15f
-xwirexp xp VSS cparasitic c=10f
-xwirexn xn VSS cparasitic c=10f
-xwiregp gp VSS cparasitic c=5f
-xwiregn gn VSS cparasitic c=5f
-xwiregdp gdp VSS cparasitic c=3f
-xwiregdn gdn VSS cparasitic c=3f
 
 * hold path
 xswitches ap an xp xn OUTP OUTN vcm p1e p2 p2b pr prb AVDD VSS sc_switches

@@ -48,7 +48,7 @@ xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp sh_top
 
 .csparam vddl={vddl}
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-3
 .control
 save clk rst_n valid latch_clk outp outn xdut.vcm trim5 trim4 trim3 trim2 trim1 trim0
 tran 0.5n 5930n 0 2n

@@ -159,6 +159,7 @@ def hold_figures(record, edges, levels, settle_at=40e-9, final_at=49e-9):
         "held_err": max(abs(row["held_err"]) for row in rows),
         "settle_err": max(abs(row["settle_err"]) for row in rows),
         "ped_var": max(pedestals) - min(pedestals),
+        "ped_mean": float(np.mean(pedestals)),
     }
 
 

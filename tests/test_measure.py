@@ -126,9 +126,10 @@ def test_finite_gain_alone_leaves_no_pedestal():
 
 
 def test_pedestal_variation_is_the_spread_of_the_charge_error():
-    record, edges, _ = staircase(LEVELS, charge=lambda level: 0.4e-3 * level ** 3)
+    record, edges, _ = staircase(LEVELS, charge=lambda level: 0.4e-3 * level ** 3 - 0.2e-3)
     result = hold_figures(record, edges, LEVELS)
     assert result["ped_var"] == pytest.approx(0.8e-3, rel=0.02)
+    assert result["ped_mean"] == pytest.approx(-0.2e-3, abs=0.01e-3)
 
 
 def test_held_error_and_settling_pick_the_worst_level_in_either_order():

@@ -37,7 +37,7 @@ xloadn outn 0 cap_cmim w=25.8u l=25.8u
 xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp sh_top
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 save clk outp outn
 tran 0.5n 7200n 750n 2n
