@@ -36,5 +36,10 @@ check: test signoff
 crossings:
 	$(PYTHON) tools/crossings.py
 
+# datasheet plots from the last sign-off run, and the sampler's layout
+plots: build/gds/sampler.gds
+	$(PYTHON) tools/plots.py
+	$(PYTHON_EXE) tools/layout_png.py
+
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ hold staircase of the sample-and-hold
 vavdd avdd 0 pwl(0 0 100n {vdd})
 vdvdd dvdd 0 pwl(0 0 100n {vddl})
 vbench bench_dvdd 0 pwl(0 0 100n {vddl})
-ibias avdd ibias pwl(0 0 100n 0 200n {ibias})
+ibias avdd ibias pwl(0 0 100n {ibias})
 
 * clock through 50 ohm and the logic's buffer
 vclock clock_source 0 pulse(0 {vddl} 10n 1n 1n 49n 100n)

@@ -34,6 +34,7 @@ def main():
     print(f"held_err_mv = {result['held_err'] * 1e3:.4f}")
     print(f"settle_err_mv = {result['settle_err'] * 1e3:.4f}")
     print(f"ped_var_mv = {result['ped_var'] * 1e3:.4f}")
+    print(f"offset_mv = {result['offset'] * 1e3:.4f}")
     print(f"ped_fixed_mv = {result['ped_mean'] * 1e3:.4f}")
     print(f"beta = {result['beta']:.4f}")
     print(f"a_low_db = {20 * math.log10(abs(result['gain_low'])):.2f}")

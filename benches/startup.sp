@@ -5,7 +5,7 @@ start-up and calibration of the sample-and-hold with its logic
 vavdd avdd 0 pwl(0 0 1u {vdd})
 vdvdd dvdd 0 pwl(0 0 1u {vddl})
 vbench bench_dvdd 0 pwl(0 0 1u {vddl})
-ibias avdd ibias pwl(0 0 1u 0 1.1u {ibias})
+ibias avdd ibias pwl(0 0 1u {ibias})
 vreset reset_source 0 pwl(0 0 2035n 0 2036n {vddl})
 rreset reset_source rst_n 50
 

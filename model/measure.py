@@ -151,7 +151,9 @@ def hold_figures(record, edges, levels, settle_at=40e-9, final_at=49e-9):
         row["pedestal"] = row["out"] - row["level"] - row["x"] / beta
     pedestals = [row["pedestal"] for row in rows]
     ordered = sorted(rows, key=lambda row: row["level"])
+    distinct = {round(row["level"], 6): row for row in reversed(rows)}.values()
     return {
+        "offset": float(np.mean([row["held_err"] for row in distinct])),
         "gain_low": incremental_gain(ordered[0], next_level(ordered[0], ordered[1:])),
         "gain_high": incremental_gain(ordered[-1], next_level(ordered[-1], ordered[-2::-1])),
         "rows": rows,

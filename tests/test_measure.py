@@ -182,3 +182,11 @@ def test_chord_gain_refuses_a_transfer_that_misses_the_levels():
         chord_gain(vid, 1000 * vid, [0.5])
     with pytest.raises(MeasurementError):
         chord_gain(vid, -8000 * vid, [0.5])
+
+
+def test_offset_is_the_mean_held_error_of_distinct_levels():
+    # a symmetric staircase cancels the gain error, and the repeated lead-in level counts once
+    levels = [1.0] + LEVELS
+    record, edges, _ = staircase(levels, charge=lambda level: 0.3e-3)
+    result = hold_figures(record, edges, levels)
+    assert result["offset"] == pytest.approx(0.3e-3 / (1 + 1 / 1600), rel=1e-3)

@@ -4,7 +4,7 @@ hold-phase noise of the sample-and-hold
 
 * supplies: ramped in the transient, at their values in .op and .noise
 vavdd avdd 0 dc {vdd} pwl(0 0 100n {vdd})
-ibias avdd ibias dc {ibias} pwl(0 0 100n 0 200n {ibias})
+ibias avdd ibias dc {ibias} pwl(0 0 100n {ibias})
 
 * twelve periods, then the sample is held
 xphases p1 p1b p1e p2 p2b pr prb cm1 cm1b cm2 cm2b phases_to_hold count=12

@@ -7,7 +7,7 @@ input switch on-resistance against input, in the top level
 vavdd avdd 0 pwl(0 0 100n {vdd})
 vdvdd dvdd 0 pwl(0 0 100n {vddl})
 vbench bench_dvdd 0 pwl(0 0 100n {vddl})
-ibias avdd ibias pwl(0 0 100n 0 200n {ibias})
+ibias avdd ibias pwl(0 0 100n {ibias})
 
 * five periods that charge the bootstrap capacitors, then the clock stays high (sampling)
 vclock clock_source 0 pulse({vddl} 0 60n 1n 1n 49n 100n 5)
@@ -44,7 +44,7 @@ xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
 .options method=gear reltol=1e-4
 .control
 save v(inp) v(xdut.ap) v(xdut.gp)
-tran 1n 5600n 0 5n
+tran 1n 5600n 0 2n
 let ron = (v(inp) - v(xdut.ap))/ilevel
 let vgs = v(xdut.gp) - v(inp)
 wrdata ron.dat v(inp) ron vgs

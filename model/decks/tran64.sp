@@ -5,7 +5,7 @@ coherent sine through the sample-and-hold, 64 samples
 vavdd avdd 0 pwl(0 0 100n {vdd})
 vdvdd dvdd 0 pwl(0 0 100n {vddl})
 vbench bench_dvdd 0 pwl(0 0 100n {vddl})
-ibias avdd ibias pwl(0 0 100n 0 200n {ibias})
+ibias avdd ibias pwl(0 0 100n {ibias})
 
 * clock through 50 ohm and the logic's buffer
 vclock clock_source 0 pulse(0 {vddl} 10n 1n 1n 49n 100n)
@@ -40,7 +40,7 @@ xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
 .options method=gear reltol=1e-4
 .control
 save clk outp outn
-tran 0.5n 7200n 750n 2n
+tran 0.5n 7650n 1200n 2n
 wrdata tran64.dat v(clk) v(outp,outn)
 .endc
 .end
