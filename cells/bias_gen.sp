@@ -4,7 +4,7 @@
 
 * reference
 xmref IBIAS IBIAS VSS VSS sg13_hv_nmos w=12u l=2u  $ 20 uA reference, 1/20 of the tail
-xrvbn IBIAS VBN VSS rppd w=0.5u l=19u  $ about 10 kohm, filters the tail bias and keeps the two pins apart
+xmvbn VBN AVDD IBIAS VSS sg13_hv_nmos w=1u l=2u  $ about 6 kohm with the gate on AVDD, filters the tail bias. A poly resistor here carried no DC current, and its model stalled the solver near 0 V
 
 * auxiliary PMOS reference
 xmauxn VBPA IBIAS VSS VSS sg13_hv_nmos w=6u l=2u  $ 10 uA, left uncascoded so that VBCN never depends on itself

@@ -17,15 +17,15 @@ that made them, and all of them come from schematic simulations unless they say 
   whose variables lived in the current plot ran on stale values and drifted by 0.4 V. Loop and
   end-of-transient variables are created in the const plot before the first analysis and written
   as `const.NAME`.
-- **Solver stalls at IBIAS.** Transients stopped with "timestep too small" at node IBIAS in
-  three set-ups: the bias current ramped with the supply under a 2 ns step limit, the bias current
-  held at zero until the supply was up (4 of 32 start-up runs at slow_cold and fast_hot, and the
-  on-resistance deck at slow_cold), and the full bias current from time zero (no initial
-  operating point). With no current, IBIAS and VBN touch only gates and a diode in deep
-  subthreshold, so they float. The benches ramp the bias current with the supply, and every
-  whole-circuit deck keeps a step limit of 2 ns or less. The four failing start-up runs and the
-  on-resistance deck then ran. The KLU solver also stalled the on-resistance deck, so no deck
-  selects it.
+- **Solver stalls at IBIAS.** Transients stopped with "timestep too small" at node IBIAS, in
+  start-up runs of several seeds and corners, in the on-resistance deck at slow_cold, and once in
+  the coherent transient at fast_hot 3.4 us after the supply was up. The cause was the kit's
+  poly resistor (rppd) that filtered the tail bias between IBIAS and VBN: it carries no DC
+  current, and its model stalls Newton near 0 V across it. Replacing it with the same resistor
+  as an always-on NMOS (1/2 um, gate on AVDD) let the failing start-up run (typical, seed 1)
+  complete. The benches also ramp the bias current with the supply, because with no current IBIAS
+  and VBN touch only gates and a diode in deep subthreshold. The KLU solver stalled the
+  on-resistance deck too, so no deck selects it.
 - **No operating point for the whole top level.** An operating point of the level shifters and
   the phase generator does not converge, so ngspice fell back to a transient operating point and
   left the OTA dead. The small-signal benches use benches/hold_loop.sp, the analog part of the
