@@ -19,7 +19,7 @@ CROSSINGS = {
     "ff_hot_3v0": ("ff", 3.0, 85, "bcs", 1.32, 22e-6),
     "ff_hot_wcs": ("ff", 3.6, 85, "wcs", 1.32, 22e-6),
 }
-FIGURE = re.compile(r"^\s*(?:\w+\.)?([A-Za-z_]\w*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I | re.M)
+FIGURE = re.compile(r"^\s*(?:\w+\.)?([A-Za-z_]\w*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)(?:\s|$)", re.I | re.M)
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open", re.I | re.M)
 
 
@@ -50,7 +50,7 @@ def run(bench, crossing):
     status = "ran" if done.returncode == 0 and not failed else f"failed ({failed[0].strip() if failed else done.returncode})"
     figures = {}
     for name, value in FIGURE.findall(log):
-        figures[name] = value
+        figures[name] = f"{float(value):.4g}"
     return bench.stem, crossing, status, figures
 
 
