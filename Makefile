@@ -1,15 +1,27 @@
 # jewelholdfront build, tests and sign-off
 
-PYTHON ?= python3
-PYTHON_EXE ?= python3
+PYTHON ?= /usr/bin/python3
+PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test signoff check crossings plots clean
+.PHONY: all setup build startup test unit signoff check crossings plots clean
 
-all: build
+# the main job: start-up and calibration of the whole circuit at typical
+all: startup
+
+# Debian packages and a check of the machine's tools, once
+setup: build/setup.done
+
+build/setup.done: .ci/setup
+	.ci/setup
+	mkdir -p build && touch $@
+
+startup: build
+	signoff sim signoff/jewelholdfront.toml startup --corner typical --samples 0 --out build/startup
+	@grep -h -E "^(first_valid_us|offset_cal_mv) = " build/startup/spec/startup/typical/run.log
 
 # co-simulation library of the calibration logic, and the drawn sampler
-build: build/logic/cal_sar_cosim.so build/gds/sampler.gds
+build: setup build/logic/cal_sar_cosim.so build/gds/sampler.gds
 
 build/logic/cal_sar_cosim.so: rtl/cal_sar.sv rtl/cal_sar_cosim.sv tests/cosim/build_cosim.sh
 	tests/cosim/build_cosim.sh
@@ -17,20 +29,23 @@ build/logic/cal_sar_cosim.so: rtl/cal_sar.sv rtl/cal_sar_cosim.sv tests/cosim/bu
 build/gds/sampler.gds: layout/sampler.py
 	$(PYTHON_EXE) layout/sampler.py $@
 
-# unit tests of the measurement code and the model, generated files, logic benches
-test: build
+# unit tests, generated files and logic benches, then every configuration whole
+test: unit signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+unit: build
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) tools/make_hold_loop.py --check
 	tb/run_logic.sh
 
-# every configuration, whole
 signoff: build
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test
 
 # block benches at the crossings of the ranges, outside CI; records doc/crossings.md
 crossings:

@@ -7,9 +7,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import MeasurementError, crossings, hold_figures, read_wrdata, value_at  # noqa: E402
+from model.measure import (MeasurementError, crossings, hold_figures, hold_timing, read_wrdata,  # noqa: E402
+                           value_at)
 
-NAMES = ["clk", "vin", "out", "x", "ap"]
+NAMES = ["clk", "vin", "out", "x", "ap", "p2"]
+
+# The input pair carries 200 uA a side at 1.9 mS, about 0.21 V of overdrive, so its whole tail
+# moves to one side at sqrt(2) times that.
+PAIR_STEERING_V = 0.3
 
 
 def main():
@@ -31,6 +36,12 @@ def main():
     for row in result["rows"]:
         print(f"{row['edge'] * 1e9:9.1f} {row['level']:8.4f} {row['held_err'] * 1e3:8.3f} "
               f"{row['settle_err'] * 1e3:9.4f} {row['pedestal'] * 1e3:11.4f} {row['beta']:6.4f}")
+    # flip delay and slewing, with P2 recorded as a fraction of AVDD
+    timing = hold_timing(record, edges, 0.5, PAIR_STEERING_V)
+    print(f"{'edge_ns':>9} {'p2_delay_ns':>11} {'slewing_ns':>10}")
+    for row in timing["rows"]:
+        print(f"{row['edge'] * 1e9:9.1f} {row['p2_delay'] * 1e9:11.3f} {row['slewing'] * 1e9:10.3f}")
+
     print(f"held_err_mv = {result['held_err'] * 1e3:.4f}")
     print(f"settle_err_mv = {result['settle_err'] * 1e3:.4f}")
     print(f"ped_var_mv = {result['ped_var'] * 1e3:.4f}")
@@ -39,6 +50,8 @@ def main():
     print(f"beta = {result['beta']:.4f}")
     print(f"a_low_db = {20 * math.log10(abs(result['gain_low'])):.2f}")
     print(f"a_high_db = {20 * math.log10(abs(result['gain_high'])):.2f}")
+    print(f"p2_delay_ns = {timing['p2_delay'] * 1e9:.3f}")
+    print(f"slew_ns = {timing['slewing'] * 1e9:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 start-up and calibration of the sample-and-hold with its logic
 .include cells/sh_top.sp
+.include benches/next_stage.sp
 
 * supplies ramp for 1 us, reset released 1 us later between clock edges
 vavdd avdd 0 pwl(0 0 1u {vdd})
@@ -10,7 +11,9 @@ vreset reset_source 0 pwl(0 0 2035n 0 2036n {vddl})
 rreset reset_source rst_n 50
 
 * clock through 50 ohm and the logic's buffer, shared by the logic and the analog
-vclock clock_source 0 pulse(0 {vddl} 10n 1n 1n 49n 100n)
+* The 1 ns edges are written in quarters. With one segment, a falling edge at fast_hot
+* stopped the transient in a few runs of four (see the design notes).
+vclock clock_source 0 pwl(0 0 10n 0 10.25n {0.25*vddl} 10.5n {0.5*vddl} 10.75n {0.75*vddl} 11n {vddl} 60n {vddl} 60.25n {0.75*vddl} 60.5n {0.5*vddl} 60.75n {0.25*vddl} 61n 0 110n 0) r=10n
 rclock clock_source clock_driver 50
 xbufclk clk clock_driver bench_dvdd 0 sg13g2_buf_1
 
@@ -40,9 +43,8 @@ xbuftrim2 trim2 a_t2 bench_dvdd 0 sg13g2_buf_1
 xbuftrim1 trim1 a_t1 bench_dvdd 0 sg13g2_buf_1
 xbuftrim0 trim0 a_t0 bench_dvdd 0 sg13g2_buf_1
 
-* next stage
-xloadp outp 0 cap_cmim w=25.8u l=25.8u
-xloadn outn 0 cap_cmim w=25.8u l=25.8u
+* next stage, sampling during hold
+xnext outp outn avdd 0 next_stage
 
 xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp sh_top
@@ -51,7 +53,9 @@ xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
 .options method=gear reltol=1e-3
 .control
 save clk rst_n valid latch_clk outp outn xdut.vcm trim5 trim4 trim3 trim2 trim1 trim0
-tran 0.5n 5930n 0 2n
+* Steps are held to 0.5 ns. With 2 ns, the supply ramp stopped some mismatch seeds with
+* 'timestep too small' (see the design notes).
+tran 0.5n 5930n 0 0.5n
 
 * release to the first valid sample
 meas tran release when v(rst_n)=0.6 rise=1

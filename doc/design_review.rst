@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the requirements and the
 plan, and who reported only faults that they could show with a failing case. The table keeps each
-finding with the fix that went into the plan and the run that covers it.
+finding with the fix that went into the plan and the run that covers it. The last row comes from a
+second reading of the plan against the specification.
 
 .. list-table::
    :header-rows: 1
@@ -64,6 +65,31 @@ finding with the fix that went into the plan and the run that covers it.
      - Every whole-circuit transient is kept to 3 minutes or less on one thread, startup stops
        after the first valid hold, and the model fault aims at a row at typical only.
      - The CPU time of every bench, recorded in the design notes, and the time of a whole CI run.
+   * - The hold bench's 1 pF loads were always attached and reset with the outputs. A SAR
+       disconnects its capacitor while the outputs are shorted and reconnects it still holding
+       the previous sample, so a step from -1 V to +1 V needs 1.375 pC a side, 7.6 ns at
+       180 uA against 4.9 ns from an empty load. With the planned 4.3 ns time constant that
+       turns 0.7 mV at 40 ns into about 1.3 mV. The common-mode loop also runs without that
+       1 pF while CLK is high, which no bench covered.
+     - medium
+     - The transient benches load the outputs through kit switches that close only in hold,
+       after the reset opens, and keep their charge while CLK is high. The hold bench prints the
+       P2 delay and the slewing time of each hold. The stability bench adds a copy of the
+       circuit at rest in sampling, outputs reset and the next stage disconnected.
+     - hold.settle_err_mv, hold.slew_ns and hold.p2_delay_ns at every corner, and the project's
+       row cmfb_pm_sampling (stability.cm_pm_sample_deg, 45 degrees or more) at every corner.
 
 The wide-metal spacing rules and LU.b are judged by the kit's own DRC decks in the sign-off run,
 so the project writes no script that measures them again.
+
+Changes to the plan
+-------------------
+
+The plan's rppd divider in vcm_gen was replaced by two equal diode-connected PMOS, because the
+kit's resistor model stopped whole-circuit transients (see the design notes). The change was
+checked against the same cases as the plan: VCM at AVDD/2 at every corner (the two devices carry
+the same current at the same VSG), 4 to 9 uA against the 20 uA budget, 36 to 55 kohm at VCM
+against the 55 kohm of the divider, so the 2 pF decoupling recovers from the summing-node kicks
+at least as fast as before, and about 1 mV of VCM offset sigma, which the CMFB and the OTA see only
+as common mode. The start-up bench's common-mode figures and the stability bench cover it at
+every corner.

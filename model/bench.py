@@ -105,7 +105,7 @@ def sampling_capacitance(log):
 
 
 def pedestal(folder, env):
-    record = read_wrdata(folder / "hold.dat", ["clk", "vin", "out", "x", "ap"])
+    record = read_wrdata(folder / "hold.dat", ["clk", "vin", "out", "x", "ap", "p2"])
     time = record["time"]
     threshold = float(env["SIGNOFF_VDDL"]) / 2
     edges = [edge for edge in crossings(time, record["clk"], threshold, falling=True) if edge + 49e-9 <= time[-1]]

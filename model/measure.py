@@ -165,6 +165,36 @@ def hold_figures(record, edges, levels, settle_at=40e-9, final_at=49e-9):
     }
 
 
+def hold_timing(record, edges, phase_level, steering, final_at=49e-9):
+    """Flip-switch delay and slewing time of each hold.
+
+    record holds time, p2 (the flip phase, single-ended) and x (summing nodes,
+    differential). P2 closes where it first rises through phase_level after the hold
+    edge. The OTA slews while its differential input is at or above steering, the
+    input that steers its whole tail to one side, and slewing ends where |x| last
+    falls through steering before the end of the hold.
+    """
+    time = record["time"]
+    rises = crossings(time, record["p2"], phase_level, falling=False)
+    rows = []
+    for edge in edges:
+        after = rises[(rises > edge) & (rises < edge + final_at)]
+        if len(after) == 0:
+            raise MeasurementError(f"P2 never rises through {phase_level:.3g} V in the hold at {edge:.4g} s")
+        closed = float(after[0])
+        inside = (time >= closed) & (time <= edge + final_at)
+        drops = crossings(time[inside], np.abs(record["x"][inside]), steering, falling=True)
+        slewing_end = float(drops[-1]) if len(drops) else closed
+        if abs(record["x"][inside][-1]) >= steering:
+            raise MeasurementError(f"the OTA still slews at the end of the hold at {edge:.4g} s")
+        rows.append({"edge": edge, "p2_delay": closed - edge, "slewing": slewing_end - closed})
+    return {
+        "rows": rows,
+        "p2_delay": max(row["p2_delay"] for row in rows),
+        "slewing": max(row["slewing"] for row in rows),
+    }
+
+
 def next_level(end, others):
     """The first of others whose level differs from the end's by 10 mV or more."""
     for row in others:

@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from model.measure import (MeasurementError, chord_gain, crossings, harmonic_dbc, hold_figures, read_wrdata,
-                           sfdr_db, signal_power, spectrum, value_at)
+from model.measure import (MeasurementError, chord_gain, crossings, harmonic_dbc, hold_figures, hold_timing,
+                           read_wrdata, sfdr_db, signal_power, spectrum, value_at)
 
 
 def tone(points, signal_bin, harmonics=()):
@@ -190,3 +190,70 @@ def test_offset_is_the_mean_held_error_of_distinct_levels():
     record, edges, _ = staircase(levels, charge=lambda level: 0.3e-3)
     result = hold_figures(record, edges, levels)
     assert result["offset"] == pytest.approx(0.3e-3 / (1 + 1 / 1600), rel=1e-3)
+
+
+# flip delay and slewing
+
+def flipping(holds):
+    """A synthetic record of P2 and the summing nodes, one hold per (delay, swing, slope).
+
+    P2 rises from 0 to 3.3 V in 1 ns, so it crosses 1.65 V at delay + 0.5 ns after its
+    edge. The summing nodes jump to swing at that instant and fall linearly at slope
+    V/s to zero, so |x| falls through 0.3 V at (|swing| - 0.3)/slope later.
+    """
+    period = 100e-9
+    time = np.arange(0, period * len(holds) + period, 0.05e-9)
+    p2 = np.zeros_like(time)
+    x = np.zeros_like(time)
+    edges = []
+    for index, (delay, swing, slope) in enumerate(holds):
+        edge = index * period + 50e-9
+        edges.append(edge)
+        start = edge + delay
+        window = (time >= edge) & (time < edge + 50e-9)
+        p2[window] = np.clip((time[window] - start) * 3.3e9, 0.0, 3.3)
+        closed = time[window] >= start + 0.5e-9
+        left = np.maximum(abs(swing) - slope * (time[window] - start - 0.5e-9), 0.0)
+        x[window] = np.where(closed, np.sign(swing) * left, 0.0)
+    return {"time": time, "p2": p2, "x": x}, edges
+
+
+def test_flip_delay_and_slewing_of_a_known_hold():
+    record, edges = flipping([(2.0e-9, 1.5, 0.2e9)])
+    result = hold_timing(record, edges, 1.65, 0.3)
+    assert result["p2_delay"] == pytest.approx(2.5e-9, abs=0.02e-9)
+    assert result["slewing"] == pytest.approx(6.0e-9, abs=0.05e-9)
+
+
+def test_slewing_counts_either_sign_of_the_summing_nodes():
+    record, edges = flipping([(2.0e-9, -1.5, 0.2e9)])
+    assert hold_timing(record, edges, 1.65, 0.3)["slewing"] == pytest.approx(6.0e-9, abs=0.05e-9)
+
+
+def test_a_small_step_does_not_slew():
+    record, edges = flipping([(2.0e-9, 0.2, 0.2e9)])
+    assert hold_timing(record, edges, 1.65, 0.3)["slewing"] == 0.0
+
+
+@pytest.mark.parametrize("holds", [
+    [(2.0e-9, 1.5, 0.2e9), (4.0e-9, 0.9, 0.2e9)],
+    [(4.0e-9, 0.9, 0.2e9), (2.0e-9, 1.5, 0.2e9)],
+])
+def test_timing_picks_the_worst_hold_in_either_order(holds):
+    record, edges = flipping(holds)
+    result = hold_timing(record, edges, 1.65, 0.3)
+    assert result["p2_delay"] == pytest.approx(4.5e-9, abs=0.02e-9)
+    assert result["slewing"] == pytest.approx(6.0e-9, abs=0.05e-9)
+
+
+def test_a_falling_flip_phase_is_no_closing_edge():
+    record, edges = flipping([(2.0e-9, 1.5, 0.2e9)])
+    record["p2"] = 3.3 - record["p2"]
+    with pytest.raises(MeasurementError):
+        hold_timing(record, edges, 1.65, 0.3)
+
+
+def test_a_hold_that_never_leaves_slewing_fails():
+    record, edges = flipping([(2.0e-9, 1.5, 0.01e9)])
+    with pytest.raises(MeasurementError):
+        hold_timing(record, edges, 1.65, 0.3)

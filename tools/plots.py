@@ -23,7 +23,7 @@ CORNERS = {"typical": 1.2, "slow_cold": 1.08, "slow_hot": 1.08, "fast_hot": 1.32
 
 def staircase():
     folder = RUN / "hold" / "typical"
-    record = read_wrdata(folder / "hold.dat", ["clk", "vin", "out", "x", "ap"])
+    record = read_wrdata(folder / "hold.dat", ["clk", "vin", "out", "x", "ap", "p2"])
     time = record["time"]
     edges = [edge for edge in crossings(time, record["clk"], 0.6, falling=True) if edge + 49e-9 <= time[-1]]
     result = hold_figures(record, edges, [value_at(time, record["vin"], edge) for edge in edges])

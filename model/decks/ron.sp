@@ -10,7 +10,16 @@ vbench bench_dvdd 0 pwl(0 0 100n {vddl})
 ibias avdd ibias pwl(0 0 100n {ibias})
 
 * five periods that charge the bootstrap capacitors, then the clock stays high (sampling)
-vclock clock_source 0 pulse({vddl} 0 60n 1n 1n 49n 100n 5)
+* The 1 ns edges are written in quarters, as in the other transient decks.
+vclock clock_source 0 pwl(0 {vddl} 60n {vddl} 60.25n {0.75*vddl} 60.5n {0.5*vddl} 60.75n {0.25*vddl} 61n 0 110n 0
++ 110.25n {0.25*vddl} 110.5n {0.5*vddl} 110.75n {0.75*vddl} 111n {vddl} 160n {vddl} 160.25n {0.75*vddl}
++ 160.5n {0.5*vddl} 160.75n {0.25*vddl} 161n 0 210n 0 210.25n {0.25*vddl} 210.5n {0.5*vddl}
++ 210.75n {0.75*vddl} 211n {vddl} 260n {vddl} 260.25n {0.75*vddl} 260.5n {0.5*vddl} 260.75n {0.25*vddl}
++ 261n 0 310n 0 310.25n {0.25*vddl} 310.5n {0.5*vddl} 310.75n {0.75*vddl} 311n {vddl}
++ 360n {vddl} 360.25n {0.75*vddl} 360.5n {0.5*vddl} 360.75n {0.25*vddl} 361n 0 410n 0
++ 410.25n {0.25*vddl} 410.5n {0.5*vddl} 410.75n {0.75*vddl} 411n {vddl} 460n {vddl} 460.25n {0.75*vddl}
++ 460.5n {0.5*vddl} 460.75n {0.25*vddl} 461n 0 510n 0 510.25n {0.25*vddl} 510.5n {0.5*vddl}
++ 510.75n {0.75*vddl} 511n {vddl})
 rclock clock_source clock_driver 50
 xbufclk clk clock_driver bench_dvdd 0 sg13g2_buf_1
 

@@ -1,5 +1,6 @@
 coherent sine through the sample-and-hold, 64 samples
 .include cells/sh_top.sp
+.include benches/next_stage.sp
 
 * supplies, ramped from zero so that the start is defined
 vavdd avdd 0 pwl(0 0 100n {vdd})
@@ -8,7 +9,9 @@ vbench bench_dvdd 0 pwl(0 0 100n {vddl})
 ibias avdd ibias pwl(0 0 100n {ibias})
 
 * clock through 50 ohm and the logic's buffer
-vclock clock_source 0 pulse(0 {vddl} 10n 1n 1n 49n 100n)
+* The 1 ns edges are written in quarters. With one segment, a falling edge at fast_hot
+* stopped the transient in a few runs of four (see the design notes).
+vclock clock_source 0 pwl(0 0 10n 0 10.25n {0.25*vddl} 10.5n {0.5*vddl} 10.75n {0.75*vddl} 11n {vddl} 60n {vddl} 60.25n {0.75*vddl} 60.5n {0.5*vddl} 60.75n {0.25*vddl} 61n 0 110n 0) r=10n
 rclock clock_source clock_driver 50
 xbufclk clk clock_driver bench_dvdd 0 sg13g2_buf_1
 
@@ -30,9 +33,8 @@ vinn inn_source 0 sin(1.65 -0.5 4.84375meg 0 0 0)
 rinp inp_source inp 50
 rinn inn_source inn 50
 
-* next stage
-xloadp outp 0 cap_cmim w=25.8u l=25.8u
-xloadn outn 0 cap_cmim w=25.8u l=25.8u
+* next stage, sampling during hold
+xnext outp outn avdd 0 next_stage
 
 xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp sh_top

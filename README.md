@@ -8,23 +8,65 @@ and drain, with a half-size dummy driven from the complementary bootstrapped pha
 sample is held by flipping the sampling capacitors around a folded-cascode OTA. The datasheet is
 doc/datasheet.md.
 
+```
+              AVDD domain (sg13_hv)                                        DVDD domain
+ INP, INN ─50Ω─► sampler (MS, MD, Cs) ─ AP, AN ─► sc_switches ─► OUTP, OUTN ─► next stage, 1 pF
+                   ▲ gates          XP, XN ─► ota_fc ◄─ cmfb_sc           │
+                boot_drv ×6                     ▲ FOLDP, FOLDN            ▼
+                   ▲                         trim_dac ◄─ ls_up ×6 ◄─┐   sa_latch ─► ls_down ─► CMP
+ CLK ─► ls_up ─► clkgen (P1E, P1, P1B, P2, PR, CM1, CM2)            │                           │
+ CAL_EN, PRE_RST, LATCH_CLK ─► ls_up ×3                          TRIM[5:0] ◄── cal_sar ◄────────┘
+ IBIAS ─► bias_gen                vcm_gen (VCM = AVDD/2)           RST_N, CLK ─► cal_sar ─► VALID
+```
+
+## Results
+
+Worst value over the four corners of the sign-off. Every block is simulated from its schematic
+with estimated wire loads, except the sampler, which is extracted from its drawn layout. S6 is
+the run `signoff run signoff/jewelholdfront.toml` of 2026-12-24. It stopped two start-up runs in
+the supply ramp, so the start-up rows come from R36, the 36 start-up runs of the same decks with
+steps held to 0.5 ns, run outside sign-off on the same day. SFDR and SNR come from the model, fed
+by block simulations at each corner, and the noise in the SNR is an estimate from .noise.
+
+| Row | Limit | Worst | Run |
+|---|---|---|---|
+| Held error, full-range staircase | 1.95 mV | 0.71 mV at fast_hot | S6, schematic |
+| Settling error 40 ns after the hold edge, 2 V steps | 1 mV | 0.0019 mV at slow_cold | S6, schematic |
+| Input-dependent pedestal | 0.5 mV | 0.095 mV at fast_hot | S6, schematic |
+| Offset after calibration, 32 seeds and 4 nominal runs | +-1.5 mV | -0.833 mV at fast_hot, seed 3 | R36, schematic |
+| First valid sample after reset release | 5 us | 3.876 us at slow_cold | R36, schematic |
+| SFDR, 2 Vpp near Nyquist | 66 dB | 103.2 dB at slow_hot | S6, model |
+| SNR, same input | 68 dB | 70.5 dB at fast_hot | S6, model with .noise estimate |
+| Power at typical, 3.3 V, 10 MS/s | 8 mW | 3.84 mW | S6, schematic |
+| OTA phase margin in hold | 55 deg | 72.7 deg at fast_hot | S6, schematic |
+| CMFB phase margin in hold | 45 deg | 87.0 deg at slow_hot | S6, schematic |
+| CMFB phase margin while sampling, next stage disconnected | 45 deg | 85.1 deg at slow_hot | S6, schematic |
+| Model HD3 against the 64-sample transient | 3 dB | 4.74 dB at slow_hot, unmet | S6, model and schematic |
+| Calibration logic bench failures, reset unknowns | 0 | 0 | S6, RTL |
+| Calibration logic flow: violations, slack slow and fast | 0, 0 ns, 0 ns | 0, 0.564 ns, 0.207 ns | S6, OpenROAD |
+
 ## Getting started
 
-Set up the machine once, then build everything and run the tests and the sign-off:
+Two commands set up a fresh machine and run everything:
 
 ```
-.ci/setup
-make check
+make
+make test
 ```
 
-`make check` builds the co-simulation library of the calibration logic and the sampler's GDS,
-runs the unit tests of the measurement code and the model, the logic benches, and then
-`signoff run` on every configuration in signoff/. CI runs the same through `.ci/run`.
+`make` installs the Debian packages that the scripts use (.ci/setup, through sudo unless you are
+root), builds the co-simulation library of the calibration logic and the sampler's GDS, and runs
+the main job: the whole circuit with its calibration logic from a supply ramp at the typical
+corner. It prints the time from the reset release to the first valid sample and the offset of
+that sample after calibration.
+
+`make test` runs the unit tests of the measurement code and the model, checks the generated
+netlist, runs the logic benches, then `signoff run` on every configuration in signoff/, whole,
+and prints signoff/pending. CI runs the same through `.ci/run`.
 
 The machine image must carry the EDA tools (ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD,
 KLayout, Magic, netgen), the IHP SG13G2 PDK under `$PDK_ROOT` and the OpenROAD flow scripts under
-`$FLOW_HOME`. `.ci/setup` installs the Debian packages that the scripts use (through sudo unless you are root) and
-checks for the rest.
+`$FLOW_HOME`. `.ci/setup` checks for them.
 
 ## Sign-off
 
@@ -36,7 +78,7 @@ signoff/pending with its reason, and it is not a release.
 
 | Configuration | Kind | Contents |
 |---|---|---|
-| signoff/jewelholdfront.toml | models | every row of the specification: hold, stability, start-up, model, logic and flow benches |
+| signoff/jewelholdfront.toml | models | every row of the specification: hold, stability, start-up, model, logic and flow benches, and the project's own rows |
 | signoff/sampler.toml | analog | the drawn sampler with its on-resistance row |
 
 signoff/jewelholdfront.limits.toml is an unchanged copy of the locked limits and is never edited.
@@ -44,7 +86,7 @@ signoff/jewelholdfront.limits.toml is an unchanged copy of the locked limits and
 While you design, run one bench at one corner:
 
 ```
-signoff sim signoff/jewelholdfront.toml hold --corner typical
+signoff sim signoff/jewelholdfront.toml hold --corner typical --out build/sim
 ```
 
 ## Files
@@ -52,12 +94,12 @@ signoff sim signoff/jewelholdfront.toml hold --corner typical
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and sh_top.sp, the top level |
-| benches/ | the ngspice decks of the sign-off benches, their measurement scripts, and block benches in benches/blocks/ |
+| benches/ | the ngspice decks of the sign-off benches, their measurement scripts, the next stage, and block benches in benches/blocks/ |
 | rtl/, tb/ | the calibration sequencer, its co-simulation wrapper, its self-checking bench and reset test |
 | model/ | the error and noise model, its decks and its command bench |
 | layout/ | sampler.py, which draws the sampler from the kit's parametric cells |
 | flow/ | the stock OpenROAD flow configuration of the sequencer and its run script |
-| tools/ | the script that writes benches/hold_loop.sp from cells/sh_top.sp |
+| tools/ | the writer of benches/hold_loop.sp, the block-bench sweep and the plot scripts |
 | signoff/ | the locked limits copy, the configurations and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
 | tests/ | unit tests, planted faults (tests/faults/) and test inputs (tests/cases/, tests/fixtures/) |

@@ -18,14 +18,41 @@ that made them, and all of them come from schematic simulations unless they say 
   end-of-transient variables are created in the const plot before the first analysis and written
   as `const.NAME`.
 - **Solver stalls at IBIAS.** Transients stopped with "timestep too small" at node IBIAS, in
-  start-up runs of several seeds and corners, in the on-resistance deck at slow_cold, and once in
-  the coherent transient at fast_hot 3.4 us after the supply was up. The cause was the kit's
-  poly resistor (rppd) that filtered the tail bias between IBIAS and VBN: it carries no DC
-  current, and its model stalls Newton near 0 V across it. Replacing it with the same resistor
-  as an always-on NMOS (1/2 um, gate on AVDD) let the failing start-up run (typical, seed 1)
-  complete. The benches also ramp the bias current with the supply, because with no current IBIAS
-  and VBN touch only gates and a diode in deep subthreshold. The KLU solver stalled the
-  on-resistance deck too, so no deck selects it.
+  start-up runs of several seeds and corners, in the on-resistance deck at slow_cold, and in the
+  coherent transient at fast_hot. The first fix replaced the kit's poly resistor (rppd) that
+  filtered the tail bias between IBIAS and VBN, which carries no DC current, with the same
+  resistance as an always-on NMOS (1/2 um, gate on AVDD). The benches also ramp the bias
+  current with the supply, because with no current IBIAS and VBN touch only gates and a diode in
+  deep subthreshold. The KLU solver stalled the on-resistance deck too, so no deck selects it.
+- **Timestep too small after the bias fix.** The first CI run of that fix still stopped three
+  transients: the coherent transient at fast_hot (reported at IBIAS, the first node of the deck
+  that no source fixes), the start-up run of seed 2 at typical and, in the drain-bootstrap
+  fault, the model's hold run. Local runs stopped seeds 3 (slow_cold), 5 and 7 (typical) and 2
+  (fast_hot) of the start-up bench the same way. With `set ngdebug`, ngspice showed that the
+  solution had turned to NaN, after which every smaller step failed down to 2.5e-21 s.
+  Two patterns showed up, and each got its own fix.
+  - Five failures came in the supply ramp or between clock edges of the start-up bench. All of
+    them ran through when the rppd resistors of vcm_gen were replaced by ideal resistors as a
+    test, while solver settings (rshunt, vntol, abstol, KLU, trapezoidal integration) only moved
+    the failure to another run. Isolating the 2 pF decoupling from the resistors with an NMOS
+    and merging each half into one bent resistor each passed some of the failing runs and lost
+    others. vcm_gen is now a divider of two equal diode-connected PMOS, each in its own n-well
+    on its source, so no resistor model is left in the circuit. It draws 4 to 9 uA over the
+    corners (the resistors drew 15 uA), has 36 to 55 kohm at VCM (55 kohm before) and about
+    1 mV of VCM offset sigma (8 seeds at typical). All five failing runs complete with it.
+  - Every failure of the coherent transient came 0.3 ns into a falling edge of the bench clock,
+    on the step after the edge's breakpoint. With the 1 ns edges written as four linear
+    segments, the same waveform with three more breakpoints, four full 64-sample runs at
+    fast_hot (mismatch seeds 1 to 4) completed where the single-segment edge stopped two of
+    them, and the held samples agree within 25 uV. Every transient deck writes its clock edges
+    this way.
+  - The next sign-off run, with both fixes, stopped the nominal fast_hot start-up and seed 5
+    there, both in the ramp at 0.47 us with no resistor left in the circuit, so the divider was
+    not the whole story. Rerunning only the ramp (to 1.3 us) of all 36 start-up runs: the bench
+    as it was stopped those two, a clock held low through the ramp stopped four others,
+    trapezoidal integration stopped one, and steps held to 0.5 ns stopped none. The start-up
+    bench now runs with steps of at most 0.5 ns, and all 36 whole start-up runs completed with
+    it.
 - **No operating point for the whole top level.** An operating point of the level shifters and
   the phase generator does not converge, so ngspice fell back to a transient operating point and
   left the OTA dead. The small-signal benches use benches/hold_loop.sp, the analog part of the
@@ -107,19 +134,35 @@ that made them, and all of them come from schematic simulations unless they say 
   of held error against 0.67 mV. The circuit fault is a copy slip on the flip gate's PMOS
   (P2 in place of P2B) instead, which reads 21 mV.
 
+## HD3 agreement
+
+The model's third harmonic lies between -102 and -117 dBc at the four corners, far under the
+-66 dBc that the SFDR row allows, and the 64-sample transient cannot resolve it. Three attempts
+are recorded in doc/attempts/ (hd3_agree_1.md to hd3_agree_3.md): a record that still held
+start-up settling, a settled record at reltol 1e-4, and a settled record with a charge tolerance
+of 1e-16 C. Only the last agrees, and only at typical (1.4 dB). The transient's floor is never
+20 dB under the harmonic it reports, which a run at ten times the accuracy would need to show, so
+the row stays open in signoff/pending with its best figure. With the switched next stage and the
+clock edges in quarters, the sign-off run of 2026-12-24 read 2.3 dB at typical and 3.23 to
+4.74 dB at the other three corners.
+
 ## CPU time
 
-The budget is 3 minutes for a whole-circuit transient of 5 us on one thread. Measured on this
-machine at typical, with about 480 transistors of which 260 sit in the level shifters and the
-phase generator:
+The budget is 3 minutes for a whole-circuit transient of 5 us on one thread. Measured at
+slow_hot on this machine with `/usr/bin/time`, one thread a run, while other simulations shared
+the machine, with about 480 transistors of which 260 sit in the level shifters and the phase
+generator:
 
-| Run | Tolerance | CPU time |
-|---|---|---|
-| startup, 5.93 us | reltol 1e-4 | 8 min 43 s |
-| startup, 5.93 us | reltol 1e-3 | 4 min 17 s |
-| hold, 2.52 us | reltol 1e-4 | 4 min 47 s |
-| model tran64, 7.0 us | reltol 1e-4 | 10 min 11 s |
+| Run | Length | Tolerance, largest step | CPU time | Per 5 us |
+|---|---|---|---|---|
+| startup | 5.93 us | reltol 1e-3, 0.5 ns | 3 min 24 s | 2 min 52 s |
+| hold | 2.52 us | reltol 1e-4, 0.5 ns | 2 min 35 s | 5 min 8 s |
+| model tran64 | 7.65 us | reltol 1e-4, 2 ns | 6 min 40 s | 4 min 22 s |
+| stability (transient, .op and four .ac, two copies) | 1.46 us | reltol 1e-4 | 50 s | |
 
-At reltol 1e-3 the start-up bench's calibrated offset moved by 0.02 uV against 1e-4 (0.17111
-and 0.17113 mV), so it runs at 1e-3. The hold and HD3 benches stay at 1e-4, because the settling
-and harmonic figures sit far below 1e-3 of the node voltages.
+The start-up bench, which CI runs 36 times, meets the budget. The hold and coherent transients
+run at reltol 1e-4, because the settling and harmonic figures sit far below 1e-3 of the node
+voltages, and they miss the per-microsecond budget, but each runs only once a corner. At reltol
+1e-3 the start-up bench's calibrated offset moved by 0.02 uV against 1e-4 (0.17111 and
+0.17113 mV), so it runs at 1e-3. A whole sign-off run took 44 minutes on 8 cores here, while other simulations shared the
+machine.
