@@ -30,7 +30,8 @@ that made them, and all of them come from schematic simulations unless they say 
   fault, the model's hold run. Local runs stopped seeds 3 (slow_cold), 5 and 7 (typical) and 2
   (fast_hot) of the start-up bench the same way. With `set ngdebug`, ngspice showed that the
   solution had turned to NaN, after which every smaller step failed down to 2.5e-21 s.
-  Two patterns showed up, and each got its own fix.
+  The device whose evaluation first gives the NaN was not found, so the three measures below
+  avoid the conditions in which it was seen and do not remove its cause.
   - Five failures came in the supply ramp or between clock edges of the start-up bench. All of
     them ran through when the rppd resistors of vcm_gen were replaced by ideal resistors as a
     test, while solver settings (rshunt, vntol, abstol, KLU, trapezoidal integration) only moved
@@ -44,8 +45,8 @@ that made them, and all of them come from schematic simulations unless they say 
     on the step after the edge's breakpoint. With the 1 ns edges written as four linear
     segments, the same waveform with three more breakpoints, four full 64-sample runs at
     fast_hot (mismatch seeds 1 to 4) completed where the single-segment edge stopped two of
-    them, and the held samples agree within 25 uV. Every transient deck writes its clock edges
-    this way.
+    them, and the held samples agree within 25 uV. Every whole-circuit transient deck writes its
+    clock edges this way.
   - The next sign-off run, with both fixes, stopped the nominal fast_hot start-up and seed 5
     there, both in the ramp at 0.47 us with no resistor left in the circuit, so the divider was
     not the whole story. Rerunning only the ramp (to 1.3 us) of all 36 start-up runs: the bench
@@ -164,5 +165,6 @@ The start-up bench, which CI runs 36 times, meets the budget. The hold and coher
 run at reltol 1e-4, because the settling and harmonic figures sit far below 1e-3 of the node
 voltages, and they miss the per-microsecond budget, but each runs only once a corner. At reltol
 1e-3 the start-up bench's calibrated offset moved by 0.02 uV against 1e-4 (0.17111 and
-0.17113 mV), so it runs at 1e-3. A whole sign-off run took 44 minutes on 8 cores here, while other simulations shared the
-machine.
+0.17113 mV), so it runs at 1e-3. A whole sign-off run took 44 minutes on 8 cores here, while
+other simulations shared the machine. `.ci/run` on a clean clone with an empty HOME, with nothing
+else running, took 2363 s (39 minutes) and ended SIGNOFF OPEN for both configurations.
