@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build startup test unit signoff check crossings plots clean
+.PHONY: all setup build startup test unit signoff check crossings offsets hd3-tolerance plots clean
 
 # the main job: start-up and calibration of the whole circuit at typical
 all: startup
@@ -14,7 +14,6 @@ setup: build/setup.done
 
 build/setup.done: .ci/setup
 	.ci/setup
-	mkdir -p build && touch $@
 
 startup: build
 	signoff sim signoff/jewelholdfront.toml startup --corner typical --samples 0 --out build/startup
@@ -39,17 +38,35 @@ unit: build
 	$(PYTHON) tools/make_hold_loop.py --check
 	tb/run_logic.sh
 
+# The configurations run side by side, each with a log of its own, so that the drawn sampler's
+# checks fill the cores that the models configuration leaves idle near its end.
 signoff: build
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  echo "signoff run $$config (log in $$log)"; \
+	  signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$failed
 
 check: test
 
 # block benches at the crossings of the ranges, outside CI; records doc/crossings.md
 crossings:
 	$(PYTHON) tools/crossings.py
+
+# offset before calibration over the mismatch seeds, outside CI; records doc/offset_before_calibration.md
+offsets: build
+	signoff sim tools/records.toml hold --corner typical --out build/records/offsets
+	$(PYTHON) tools/record.py offsets build/records/offsets
+
+# the coherent transient at three record tolerances, outside CI, about 3 hours on 6 cores;
+# records doc/attempts/hd3_tolerance.md
+hd3-tolerance: build
+	signoff sim tools/records.toml tolerance --corner typical,slow_hot --out build/records/tolerance; \
+	status=$$?; $(PYTHON) tools/record.py tolerance build/records/tolerance && exit $$status
 
 # datasheet plots from the last sign-off run, and the sampler's layout
 plots: build/gds/sampler.gds

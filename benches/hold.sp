@@ -72,7 +72,8 @@ xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
 save clk v(inp_source) v(inn_source) outp outn xdut.xp xdut.xn xdut.ap xdut.an xdut.p2 vavdd#branch vdvdd#branch
 tran 0.1n 2520n 1200n 0.5n
 let p2_fraction = v(xdut.p2)/vdd
-wrdata hold.dat v(clk) v(inp_source,inn_source) v(outp,outn) v(xdut.xp,xdut.xn) v(xdut.ap,xdut.an) p2_fraction
+let x_common = (v(xdut.xp) + v(xdut.xn))/2
+wrdata hold.dat v(clk) v(inp_source,inn_source) v(outp,outn) v(xdut.xp,xdut.xn) v(xdut.ap,xdut.an) p2_fraction x_common
 
 * supply power over the staircase
 meas tran avdd_current avg i(vavdd) from=1200n to=2500n

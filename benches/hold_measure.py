@@ -7,10 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import (MeasurementError, crossings, hold_figures, hold_timing, read_wrdata,  # noqa: E402
-                           value_at)
-
-NAMES = ["clk", "vin", "out", "x", "ap", "p2"]
+from model.measure import (HOLD_COLUMNS, MeasurementError, crossings, hold_figures, hold_timing,  # noqa: E402
+                           read_wrdata, value_at)
 
 # The input pair carries 200 uA a side at 1.9 mS, about 0.21 V of overdrive, so its whole tail
 # moves to one side at sqrt(2) times that.
@@ -22,7 +20,7 @@ def main():
     logic_supply = float(os.environ["SIGNOFF_VDDL"])
 
     # read the record and find every hold edge whose hold it contains
-    record = read_wrdata(folder / "hold.dat", NAMES)
+    record = read_wrdata(folder / "hold.dat", HOLD_COLUMNS)
     time = record["time"]
     edges = [edge for edge in crossings(time, record["clk"], logic_supply / 2, falling=True)
              if edge + 49e-9 <= time[-1]]

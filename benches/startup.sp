@@ -2,12 +2,12 @@ start-up and calibration of the sample-and-hold with its logic
 .include cells/sh_top.sp
 .include benches/next_stage.sp
 
-* supplies ramp for 1 us, reset released 1 us later between clock edges
-vavdd avdd 0 pwl(0 0 1u {vdd})
-vdvdd dvdd 0 pwl(0 0 1u {vddl})
-vbench bench_dvdd 0 pwl(0 0 1u {vddl})
-ibias avdd ibias pwl(0 0 1u {ibias})
-vreset reset_source 0 pwl(0 0 2035n 0 2036n {vddl})
+* supplies ramp for 300 ns, reset released 236 ns later between clock edges
+vavdd avdd 0 pwl(0 0 300n {vdd})
+vdvdd dvdd 0 pwl(0 0 300n {vddl})
+vbench bench_dvdd 0 pwl(0 0 300n {vddl})
+ibias avdd ibias pwl(0 0 300n {ibias})
+vreset reset_source 0 pwl(0 0 535n 0 536n {vddl})
 rreset reset_source rst_n 50
 
 * clock through 50 ohm and the logic's buffer, shared by the logic and the analog
@@ -18,7 +18,7 @@ rclock clock_source clock_driver 50
 xbufclk clk clock_driver bench_dvdd 0 sg13g2_buf_1
 
 * shorted input at the common mode
-vinp inp_source 0 pwl(0 0 1u 1.65)
+vinp inp_source 0 pwl(0 0 300n 1.65)
 rinp inp_source inp 50
 rinn inp_source inn 50
 
@@ -55,7 +55,7 @@ xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
 save clk rst_n valid latch_clk outp outn xdut.vcm trim5 trim4 trim3 trim2 trim1 trim0
 * Steps are held to 0.5 ns. With 2 ns, the supply ramp stopped some mismatch seeds with
 * 'timestep too small' (see the design notes).
-tran 0.5n 5930n 0 0.5n
+tran 0.5n 4430n 0 0.5n
 
 * release to the first valid sample
 meas tran release when v(rst_n)=0.6 rise=1

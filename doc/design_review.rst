@@ -93,3 +93,57 @@ against the 55 kohm of the divider, so the 2 pF decoupling recovers from the sum
 at least as fast as before, and about 1 mV of VCM offset sigma, which the CMFB and the OTA see only
 as common mode. The start-up bench's common-mode figures and the stability bench cover it at
 every corner.
+
+Review of the first landing
+---------------------------
+
+The landed design was read again against the specification, with its clean-clone CI run. These
+rows keep the findings that concern the model, its transient and the documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The third-harmonic agreement was set aside as out of reach on attempts made with an older
+       deck. The transient's own numerical floor was never measured, only one attempt changed the
+       accuracy, and a 5 uV scatter could move the row by 3 dB either way.
+     - high
+     - The model bench prints the mean power of the even bins of its record, which a mirror-image
+       circuit at bin 31 of 64 leaves empty, and gives no agreement unless HD3 stands 20 dB or
+       more above it. The record starts at 2.8 us, after the start-up residue that set the floor,
+       and a make target runs the record at three tolerances against a reference at reltol 1e-6.
+     - model.hd3_tran_floor_dbc at every corner in CI, and doc/attempts/ (attempts 4 to 6 and the
+       tolerance record).
+   * - The model's own HD3 was not known to 3 dB. It dropped the summing-node settling left at
+       49 ns, took the +1 V level from one hold, and measured the OTA gain with its inputs at VCM
+       while the hold runs them about 0.12 V away.
+     - medium
+     - The model adds Vx/beta + Vout/(A beta) from the hold run, averages repeated levels, runs
+       the gain deck at the summing nodes' common mode from the hold run and stops when its gain
+       at either end of the swing differs from the held levels' by more than 1 dB. It prints the
+       HD3 of each mechanism and the residual of the pedestal fit.
+     - model.hd3_*_dbc, a_low_deck_db and a_high_deck_db at every corner; the known-answer tests
+       of tests/test_model.py (-253, -72.1 and -76.2 dBc).
+   * - The sampled noise was taken as Vap - Vx, while the charge frozen when P1E opens returns in
+       hold as Vap - Vx/beta, so the SNR was about 0.25 dB high. No clock jitter was stated, and
+       10 ps rms alone would take the SNR under 68 dB.
+     - medium
+     - The sampling-noise deck takes Vap - Vx/beta with beta from the hold run of the same
+       bench. The SNR includes 2 ps rms of jitter, and the model prints it at 0 to 10 ps and the
+       jitter that would use up the margin.
+     - model.snr_db and jitter_max_ps at every corner; the jitter tests of tests/test_model.py
+       (70.97 dB, and 76.1 dB for 5 ps alone).
+   * - The documents quoted runs that cannot be repeated (start-up rows and offsets before
+       calibration from runs outside sign-off, SFDR at 4.84 MHz where the model runs 5.0 MHz, two
+       HD3 ranges). CI took 49 minutes against its 30-minute aim, and .ci/run called make before
+       .ci/setup had installed it.
+     - low
+     - Every figure comes from the clean CI run or from a make target whose output is recorded
+       in doc/. The start-up bench ramps its supplies in 300 ns and releases reset 236 ns later.
+       .ci/run runs .ci/setup first.
+     - README and datasheet against build/signoff/*/report.json of the clean run; the CI time in
+       the design notes.

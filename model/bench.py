@@ -13,14 +13,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.measure import (MeasurementError, chord_gain, crossings, harmonic_dbc,  # noqa: E402
-                           hold_figures, read_wrdata, value_at)
-from model.sh_model import Blocks, figures  # noqa: E402
+from model.measure import (HOLD_COLUMNS, MeasurementError, chord_gain, crossings,  # noqa: E402
+                           even_bin_floor_dbc, harmonic_dbc, hold_figures, read_wrdata, value_at)
+from model.sh_model import JITTER_S, MECHANISMS, SOURCE_OHM, Blocks, figures  # noqa: E402
 
 DECKS = {
     "ron": ROOT / "model/decks/ron.sp",
     "gain": ROOT / "model/decks/gain.sp",
-    "capacitance": ROOT / "model/decks/capacitance.sp",
+    "tracking": ROOT / "model/decks/tracking.sp",
     "hold": ROOT / "benches/hold.sp",
     "noise_sampling": ROOT / "model/decks/noise_sampling.sp",
     "noise_hold": ROOT / "model/decks/noise_hold.sp",
@@ -28,8 +28,18 @@ DECKS = {
 }
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|interrupted due to error"
                    r"|unable to open|no such vector|undefined parameter", re.I | re.M)
+RECORD_OPTIONS = re.compile(r"^option\s+reltol=", re.I)
 LEAF_INCLUDE = re.compile(r"^\.include\s+cells/(?!sh_top\.sp)\S+\.sp\s*$", re.I)
 PROJECT_INCLUDE = re.compile(r"^\.include\s+((?:cells|benches)/\S+\.sp)\s*$", re.I)
+
+HOLD_AT = 49e-9
+
+# The transient's HD3 must stand this far above the even-bin floor of its own record to count.
+FLOOR_MARGIN_DB = 20.0
+
+# The gain deck and the held levels must agree on the OTA gain at both ends of the swing within
+# this, because 1 dB of gain error moves the gain's share of HD3 by 1 dB.
+GAIN_TOLERANCE_DB = 1.0
 
 
 class SimulationError(Exception):
@@ -44,35 +54,46 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def write_deck(name, source, folder, env):
-    """The deck with the corner's header and the netlist of the cells in place of its own cell includes."""
+def write_deck(name, source, folder, env, params=None, record_options=None):
+    """The deck with the corner's header, the cells' netlist and the bench's parameters in place of its own
+    cell includes, and record_options in place of the options of its record, where it switches them."""
     lines = source.read_text().splitlines()
     body = []
     for line in lines[1:]:
         if LEAF_INCLUDE.match(line):
             continue
         match = PROJECT_INCLUDE.match(line)
-        body.append(f'.include "{ROOT / match[1]}"' if match else line.replace("$ROOT", str(ROOT)))
+        if match:
+            line = f'.include "{ROOT / match[1]}"'
+        elif record_options and RECORD_OPTIONS.match(line):
+            line = f"option {record_options}"
+        body.append(line.replace("$ROOT", str(ROOT)))
+    if record_options and not any(RECORD_OPTIONS.match(line) for line in lines):
+        raise SimulationError(f"{source.name} switches no options for its record")
+    settings = [f".param {key}={value:.9g}" for key, value in (params or {}).items()]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([lines[0], f'.include "{env["SIGNOFF_HEADER"]}"',
-                               f'.include "{env["SIGNOFF_NETLIST"]}"', *body]) + "\n")
+                               f'.include "{env["SIGNOFF_NETLIST"]}"', *settings, *body]) + "\n")
     return deck
 
 
-def simulate(name, env):
-    """Run one deck in its own folder, and return the folder and the log's text."""
-    folder = Path(env["SIGNOFF_DIR"]) / name
+def simulate(name, env, params=None, record_options=None, folder_name=None):
+    """Run one deck in its own folder, and return the folder, the log's text and the CPU time in seconds."""
+    folder = Path(env["SIGNOFF_DIR"]) / (folder_name or name)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = write_deck(name, DECKS[name], folder, env)
-    print(f"model: simulate {name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
+    deck = write_deck(name, DECKS[name], folder, env, params, record_options)
+    print(f"model: simulate {folder.name}", flush=True)
+    with open(folder / "run.log", "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    log = (folder / "run.log").read_text(errors="replace")
+    print(f"model: {folder.name} took {usage.ru_utime:.0f} s of CPU", flush=True)
     found = ERROR.search(log)
-    if done.returncode != 0 or found:
-        reason = found[0].strip() if found else f"exit code {done.returncode}"
-        raise SimulationError(f"{name} failed ({reason}); see {folder / 'run.log'}")
-    return folder, log
+    if code != 0 or found:
+        reason = found[0].strip() if found else f"exit code {code}"
+        raise SimulationError(f"{folder.name} failed ({reason}); see {folder / 'run.log'}")
+    return folder, log, usage.ru_utime
 
 
 def printed(log, name):
@@ -80,7 +101,19 @@ def printed(log, name):
     found = re.findall(rf"^\s*(?:\w+\.)?{name}\s*=\s*(\S+)", log, re.M | re.I)
     if not found:
         raise SimulationError(f"the deck printed no {name}")
-    return float(found[-1])
+    try:
+        value = float(found[-1])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise SimulationError(f"the deck printed {name} as {found[-1]!r}, not a finite number")
+    return value
+
+
+def hold_edges(time, clock, env):
+    """Falling edges of CLK whose sampling instant lies inside the record."""
+    threshold = float(env["SIGNOFF_VDDL"]) / 2
+    return [edge for edge in crossings(time, clock, threshold, falling=True) if edge + HOLD_AT <= time[-1]]
 
 
 # block simulations
@@ -94,81 +127,190 @@ def on_resistance(folder):
     return axis, np.interp(axis, record["vin"][ramp], record["ron"][ramp])
 
 
-def gain(folder):
+def tracking(folder, ron_axis, ron):
+    """The capacitances that the source and the switch charge, against the input, from the fast ramps.
+
+    Each ramp gives Cin = (Vsource - Vin)/(Rs S) and Cs = (Vin - Vap)/(Ron S) at every level, with S
+    its signed slope. The rising and the falling ramp are averaged, which cancels any static offset.
+    """
+    record = read_wrdata(folder / "tracking.dat", ["source", "vin", "ap"])
+    axis = np.linspace(1.05, 2.35, 53)
+    found = []
+    for (start, stop), rising in (((600e-9, 700e-9), True), ((800e-9, 900e-9), False)):
+        ramp = (record["time"] > start) & (record["time"] < stop) & (record["source"] > 1.0) & (record["source"] < 2.38)
+        vin = record["vin"][ramp]
+        if np.count_nonzero(ramp) < 20 or not (np.all(np.diff(vin) > 0) or np.all(np.diff(vin) < 0)):
+            raise MeasurementError(f"the tracking ramp from {start * 1e9:.0f} ns is missing or not monotonic")
+        slope = np.polyfit(record["time"][ramp], record["source"][ramp], 1)[0]
+        if (slope > 0) != rising:
+            raise MeasurementError(f"the tracking ramp from {start * 1e9:.0f} ns does not {'rise' if rising else 'fall'}")
+        order = np.argsort(vin)
+        source_lag = np.interp(axis, vin[order], (record["source"][ramp] - vin)[order])
+        switch_lag = np.interp(axis, vin[order], (vin - record["ap"][ramp])[order])
+        found.append((source_lag / (SOURCE_OHM * slope), switch_lag / (np.interp(axis, ron_axis, ron) * slope)))
+    return axis, (found[0][0] + found[1][0]) / 2, (found[0][1] + found[1][1]) / 2
+
+
+def transfer(folder):
+    """The OTA's DC transfer: differential input (the sweep) and output."""
     record = read_wrdata(folder / "gain.dat", ["vod"])
+    return record["time"], record["vod"]
+
+
+def gain_table(vid, vod):
     axis = np.linspace(-1.1, 1.1, 45)
-    return axis, chord_gain(record["time"], record["vod"], axis)
+    return axis, chord_gain(vid, vod, axis)
 
 
-def sampling_capacitance(log):
-    return printed(log, "cs_farad")
-
-
-def pedestal(folder, env):
-    record = read_wrdata(folder / "hold.dat", ["clk", "vin", "out", "x", "ap", "p2"])
+def held_levels(folder, env):
+    """The hold staircase, with every figure of a repeated level averaged over its holds."""
+    record = read_wrdata(folder / "hold.dat", HOLD_COLUMNS)
     time = record["time"]
-    threshold = float(env["SIGNOFF_VDDL"]) / 2
-    edges = [edge for edge in crossings(time, record["clk"], threshold, falling=True) if edge + 49e-9 <= time[-1]]
-    levels = [value_at(time, record["vin"], edge) for edge in edges]
-    result = hold_figures(record, edges, levels)
-    table = {}
+    edges = hold_edges(time, record["clk"], env)
+    if len(edges) < 12:
+        raise MeasurementError(f"the hold record holds {len(edges)} holds, the staircase needs 12 or more")
+    result = hold_figures(record, edges, [value_at(time, record["vin"], edge) for edge in edges])
+    groups = {}
     for row in result["rows"]:
-        table.setdefault(round(row["level"], 4), row["pedestal"])
-    axis = np.array(sorted(table))
-    return axis, np.array([table[level] for level in axis]), result["beta"]
+        groups.setdefault(round(row["level"], 4), []).append(row)
+    levels = sorted(groups)
+    result["levels"] = {name: np.array([np.mean([row[name] for row in groups[level]]) for level in levels])
+                        for name in ("level", "out", "x", "pedestal")}
+    result["x_common"] = float(np.mean([value_at(time, record["x_common"], edge + HOLD_AT) for edge in edges]))
+    return result
+
+
+def settling_left(levels, beta, vid, vod):
+    """Vx/beta + Vout/(A beta) of each level, with A the chord gain of the DC transfer at its output."""
+    return (levels["x"] + levels["out"] / chord_gain(vid, vod, levels["out"])) / beta
+
+
+def gain_between(vid, vod, outputs):
+    """Incremental gain of the DC transfer between two output levels."""
+    inputs = np.interp(outputs, vod, vid)
+    return abs((outputs[0] - outputs[1]) / (inputs[0] - inputs[1]))
+
+
+def check_gain(hold, vid, vod):
+    """Both ends of the swing: the gain deck against the held levels, in dB."""
+    found = {}
+    for end in ("low", "high"):
+        rows = hold["gain_rows"][end]
+        held = 20 * math.log10(abs(hold[f"gain_{end}"]))
+        deck = 20 * math.log10(gain_between(vid, vod, [row["out"] for row in rows]))
+        found[end] = (held, deck)
+        if abs(held - deck) > GAIN_TOLERANCE_DB:
+            raise MeasurementError(f"the gain deck gives {deck:.2f} dB at the {end} end of the swing and the held "
+                                   f"levels {held:.2f} dB, more than {GAIN_TOLERANCE_DB} dB apart")
+    return found
 
 
 def noise(name, log):
     return printed(log, f"{name}_v2")
 
 
-def transient_hd3(folder, env):
+def held_record(folder, env):
+    """The 64 held samples of the coherent transient."""
     record = read_wrdata(folder / "tran64.dat", ["clk", "out"])
     time = record["time"]
-    threshold = float(env["SIGNOFF_VDDL"]) / 2
-    edges = [edge for edge in crossings(time, record["clk"], threshold, falling=True) if edge + 49e-9 <= time[-1]]
+    edges = hold_edges(time, record["clk"], env)
     if len(edges) < 64:
         raise MeasurementError(f"the coherent transient holds {len(edges)} samples, not 64")
-    samples = [value_at(time, record["out"], edge + 49e-9) for edge in edges[:64]]
-    return harmonic_dbc(samples, 31, 3)
+    return np.array([value_at(time, record["out"], edge + HOLD_AT) for edge in edges[:64]])
 
 
-def main():
+def transient_hd3(folder, env):
+    """HD3 of the coherent transient, and the even-bin floor of the same record."""
+    samples = held_record(folder, env)
+    return harmonic_dbc(samples, 31, 3), even_bin_floor_dbc(samples, 31)
+
+
+def fit_residual(axis, values, degree=3):
+    fit = np.polynomial.Polynomial.fit(axis, values, degree)
+    return float(np.sqrt(np.mean((values - fit(axis)) ** 2)))
+
+
+def assemble(hold, folders, logs):
+    """The model's blocks at one corner, from the read hold run and the other runs' folders and logs."""
+    levels = hold["levels"]
+    vid, vod = transfer(folders["gain"])
+    ron_axis, ron = on_resistance(folders["ron"])
+    track_axis, c_input, c_sampling = tracking(folders["tracking"], ron_axis, ron)
+    gain_axis, gain = gain_table(vid, vod)
+    return Blocks(ron_input=ron_axis, ron_ohm=ron, track_input=track_axis, c_input=c_input, c_sampling=c_sampling,
+                  gain_out=gain_axis, gain=gain, pedestal_in=levels["level"], pedestal=levels["pedestal"],
+                  settle_in=levels["level"], settle=settling_left(levels, hold["beta"], vid, vod), beta=hold["beta"],
+                  noise_sampling=noise("noise_sampling", logs["noise_sampling"]),
+                  noise_hold=noise("noise_hold", logs["noise_hold"]))
+
+
+def main(transient=True):
     env = environment()
 
     # run the block simulations, the longest first, a few at a time on one thread each
-    order = ["tran64", "hold", "noise_hold", "noise_sampling", "ron", "gain", "capacitance"]
-    with ThreadPoolExecutor(max_workers=int(os.environ.get("MODEL_JOBS", "3"))) as pool:
-        runs = dict(zip(order, pool.map(lambda name: simulate(name, env), order)))
+    # The gain deck takes the summing nodes' common mode from the hold run, and the sampling
+    # noise its beta, so both start once the hold run is read.
+    first = ["tran64"] * transient + ["hold", "noise_hold", "ron", "tracking"]
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("MODEL_JOBS", "2"))) as pool:
+        runs = {name: pool.submit(simulate, name, env) for name in first}
+        hold = held_levels(runs["hold"].result()[0], env)
+        runs["gain"] = pool.submit(simulate, "gain", env, {"input_cm": hold["x_common"]})
+        runs["noise_sampling"] = pool.submit(simulate, "noise_sampling", env, {"hold_beta": hold["beta"]})
+        runs = {name: future.result() for name, future in runs.items()}
 
-    ron_axis, ron = on_resistance(runs["ron"][0])
-    gain_axis, gain_table = gain(runs["gain"][0])
-    pedestal_axis, pedestal_table, beta = pedestal(runs["hold"][0], env)
-    blocks = Blocks(ron_input=ron_axis, ron_ohm=ron, gain_out=gain_axis, gain=gain_table,
-                    pedestal_in=pedestal_axis, pedestal=pedestal_table, beta=beta,
-                    cs=sampling_capacitance(runs["capacitance"][1]),
-                    noise_sampling=noise("noise_sampling", runs["noise_sampling"][1]),
-                    noise_hold=noise("noise_hold", runs["noise_hold"][1]))
+    # the model and the transient
+    blocks = assemble(hold, {name: run[0] for name, run in runs.items()}, {name: run[1] for name, run in runs.items()})
+    ends = check_gain(hold, *transfer(runs["gain"][0]))
     result = figures(blocks)
-    hd3_tran = transient_hd3(runs["tran64"][0], env)
+    levels = hold["levels"]
 
-    print(f"ron_min_ohm = {ron.min():.2f}")
-    print(f"ron_max_ohm = {ron.max():.2f}")
-    print(f"a_min_db = {20 * math.log10(gain_table.min()):.2f}")
-    print(f"beta = {beta:.4f}")
-    print(f"cs_pf = {blocks.cs * 1e12:.4f}")
+    # blocks
+    print(f"ron_min_ohm = {blocks.ron_ohm.min():.2f}")
+    print(f"ron_max_ohm = {blocks.ron_ohm.max():.2f}")
+    print(f"a_min_db = {20 * math.log10(blocks.gain.min()):.2f}")
+    print(f"x_common_v = {hold['x_common']:.4f}")
+    for end, (held, deck) in ends.items():
+        print(f"a_{end}_held_db = {held:.2f}")
+        print(f"a_{end}_deck_db = {deck:.2f}")
+    print(f"beta = {blocks.beta:.4f}")
+    print(f"c_input_pf = {np.mean(blocks.c_input) * 1e12:.4f}")
+    print(f"c_input_spread_ff = {np.ptp(blocks.c_input) * 1e15:.3f}")
+    print(f"c_sampling_pf = {np.mean(blocks.c_sampling) * 1e12:.4f}")
+    print(f"c_sampling_spread_ff = {np.ptp(blocks.c_sampling) * 1e15:.3f}")
+    print(f"pedestal_fit_rms_uv = {fit_residual(levels['level'], levels['pedestal']) * 1e6:.3f}")
+    print(f"settle_spread_uv = {np.ptp(blocks.settle) * 1e6:.3f}")
+    print(f"settle_fit_rms_uv = {fit_residual(levels['level'], blocks.settle) * 1e6:.3f}")
     print(f"noise_sampling_v2 = {blocks.noise_sampling:.4g}")
     print(f"noise_hold_v2 = {blocks.noise_hold:.4g}")
+
+    # model
+    for mechanism in MECHANISMS:
+        print(f"hd3_{mechanism}_dbc = {result[f'hd3_{mechanism}_dbc']:.2f}")
     print(f"sfdr_db = {result['sfdr_db']:.2f}")
+    for jitter, value in result["snr_jitter_db"].items():
+        print(f"snr_jitter_{jitter * 1e12:.0f}ps_db = {value:.2f}")
+    print(f"snr_jitter_assumed_ps = {JITTER_S * 1e12:.1f}")
+    print(f"jitter_max_ps = {result['jitter_max_s'] * 1e12:.2f}")
     print(f"snr_db = {result['snr_db']:.2f}")
     print(f"hd3_model_dbc = {result['hd3_model_dbc']:.2f}")
+
+    # transient
+    if not transient:
+        return
+    hd3_tran, floor = transient_hd3(runs["tran64"][0], env)
     print(f"hd3_tran_dbc = {hd3_tran:.2f}")
-    print(f"hd3_agree_db = {abs(result['hd3_model_dbc'] - hd3_tran):.2f}")
+    print(f"hd3_tran_floor_dbc = {floor:.2f}")
+    above = hd3_tran - floor
+    if above >= FLOOR_MARGIN_DB:
+        print(f"hd3_agree_db = {abs(result['hd3_model_dbc'] - hd3_tran):.2f}")
+    else:
+        print(f"model: the agreement is not measured, because the transient's HD3 stands {above:.1f} dB over "
+              f"its floor and needs {FLOOR_MARGIN_DB:.0f} dB")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(transient="--no-transient" not in sys.argv[1:])
     except (SimulationError, MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,6 +11,9 @@ class MeasurementError(Exception):
 
 # ngspice records
 
+# columns of the hold staircase record, each a differential wave but P2 and the summing nodes' common mode
+HOLD_COLUMNS = ["clk", "vin", "out", "x", "ap", "p2", "x_common"]
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file, as {name: array}, with 'time' first.
 
@@ -90,7 +93,22 @@ def spectrum(samples, signal_bin):
 def harmonic_dbc(samples, signal_bin, harmonic):
     power = spectrum(samples, signal_bin)
     points = len(samples)
-    return 10 * math.log10(power[aliased_bin(harmonic, signal_bin, points)] / power[signal_bin])
+    found = power[aliased_bin(harmonic, signal_bin, points)]
+    return 10 * math.log10(found / power[signal_bin]) if found > 0 else -math.inf
+
+
+def even_bin_floor_dbc(samples, signal_bin):
+    """Mean power of the even bins 2 to N/2 against the signal.
+
+    A differential circuit that is a mirror image of itself, sampled at an odd bin, gives
+    x[n + N/2] = -x[n], which leaves every even bin empty. What lands there is numerical
+    error or asymmetry, the floor of the record.
+    """
+    power = spectrum(samples, signal_bin)
+    points = len(samples)
+    if points % 2 or signal_bin % 2 == 0:
+        raise MeasurementError(f"an even-bin floor needs an odd bin in an even count of points, not {signal_bin} of {points}")
+    return 10 * math.log10(np.mean(power[2:points // 2 + 1:2]) / power[signal_bin])
 
 
 def sfdr_db(samples, signal_bin):
@@ -152,10 +170,13 @@ def hold_figures(record, edges, levels, settle_at=40e-9, final_at=49e-9):
     pedestals = [row["pedestal"] for row in rows]
     ordered = sorted(rows, key=lambda row: row["level"])
     distinct = {round(row["level"], 6): row for row in reversed(rows)}.values()
+    low = (ordered[0], next_level(ordered[0], ordered[1:]))
+    high = (ordered[-1], next_level(ordered[-1], ordered[-2::-1]))
     return {
         "offset": float(np.mean([row["held_err"] for row in distinct])),
-        "gain_low": incremental_gain(ordered[0], next_level(ordered[0], ordered[1:])),
-        "gain_high": incremental_gain(ordered[-1], next_level(ordered[-1], ordered[-2::-1])),
+        "gain_low": incremental_gain(*low),
+        "gain_high": incremental_gain(*high),
+        "gain_rows": {"low": low, "high": high},
         "rows": rows,
         "beta": beta,
         "held_err": max(abs(row["held_err"]) for row in rows),

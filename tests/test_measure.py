@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from model.measure import (MeasurementError, chord_gain, crossings, harmonic_dbc, hold_figures, hold_timing,
-                           read_wrdata, sfdr_db, signal_power, spectrum, value_at)
+from model.measure import (MeasurementError, chord_gain, crossings, even_bin_floor_dbc, harmonic_dbc, hold_figures,
+                           hold_timing, read_wrdata, sfdr_db, signal_power, spectrum, value_at)
 
 
 def tone(points, signal_bin, harmonics=()):
@@ -38,6 +38,19 @@ def test_sfdr_takes_the_largest_spur_in_either_order():
 
 def test_sfdr_sees_a_factor_of_two():
     assert sfdr_db(tone(4096, 2047, [(3, 2e-3)]), 2047) == pytest.approx(60 - 20 * math.log10(2), abs=1e-6)
+
+
+def test_even_bin_floor_averages_the_even_bins_alone():
+    # a second harmonic of 1e-3 puts -60 dBc into bin 2, one of the 16 even bins of 64 points
+    assert even_bin_floor_dbc(tone(64, 31, [(2, 1e-3)]), 31) == pytest.approx(-60 - 10 * math.log10(16), abs=1e-6)
+    assert even_bin_floor_dbc(tone(64, 31, [(3, 1e-3)]), 31) < -250
+
+
+def test_even_bin_floor_needs_an_odd_bin():
+    with pytest.raises(MeasurementError):
+        even_bin_floor_dbc(tone(64, 31)[:63], 31)
+    with pytest.raises(MeasurementError):
+        even_bin_floor_dbc(tone(128, 30), 30)
 
 
 def test_spectrum_refuses_incoherent_or_broken_records():

@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import bench  # noqa: E402
-from model.measure import crossings, hold_figures, read_wrdata, spectrum, value_at  # noqa: E402
-from model.sh_model import Blocks, held_samples  # noqa: E402
+from model.measure import HOLD_COLUMNS, crossings, hold_figures, read_wrdata, spectrum, value_at  # noqa: E402
+from model.sh_model import held_samples  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "jewelholdfront" / "spec"
 DOC = ROOT / "doc"
@@ -23,7 +23,7 @@ CORNERS = {"typical": 1.2, "slow_cold": 1.08, "slow_hot": 1.08, "fast_hot": 1.32
 
 def staircase():
     folder = RUN / "hold" / "typical"
-    record = read_wrdata(folder / "hold.dat", ["clk", "vin", "out", "x", "ap", "p2"])
+    record = read_wrdata(folder / "hold.dat", HOLD_COLUMNS)
     time = record["time"]
     edges = [edge for edge in crossings(time, record["clk"], 0.6, falling=True) if edge + 49e-9 <= time[-1]]
     result = hold_figures(record, edges, [value_at(time, record["vin"], edge) for edge in edges])
@@ -42,15 +42,10 @@ def staircase():
 
 
 def model_blocks(folder, vddl):
-    env = {"SIGNOFF_VDDL": str(vddl)}
-    log = lambda name: (folder / name / "run.log").read_text()  # noqa: E731
-    ron_axis, ron = bench.on_resistance(folder / "ron")
-    gain_axis, gain = bench.gain(folder / "gain")
-    pedestal_axis, pedestal, beta = bench.pedestal(folder / "hold", env)
-    return Blocks(ron_input=ron_axis, ron_ohm=ron, gain_out=gain_axis, gain=gain, pedestal_in=pedestal_axis,
-                  pedestal=pedestal, beta=beta, cs=bench.sampling_capacitance(log("capacitance")),
-                  noise_sampling=bench.noise("noise_sampling", log("noise_sampling")),
-                  noise_hold=bench.noise("noise_hold", log("noise_hold")))
+    hold = bench.held_levels(folder / "hold", {"SIGNOFF_VDDL": str(vddl)})
+    names = ["gain", "ron", "tracking", "noise_sampling", "noise_hold"]
+    return bench.assemble(hold, {name: folder / name for name in names},
+                          {name: (folder / name / "run.log").read_text() for name in names})
 
 
 def model_spectrum():

@@ -14,10 +14,12 @@ xvcm avdd 0 vcm vcm_gen
 vhigh high 0 {vdd}
 xtrim avdd 0 vbt 0 0 0 0 0 high high high high high high 0 0 high foldp foldn trim_dac
 
-* differential input about VCM, common-mode control from a bench source
+* differential input about the summing nodes' common mode in hold, common-mode control from a
+* bench source; the model bench sets input_cm from its hold run
 vdiff diff 0 0
-einp vip vcm diff 0 0.5
-einn vin vcm diff 0 -0.5
+vinputcm inputcm 0 {input_cm}
+einp vip inputcm diff 0 0.5
+einn vin inputcm diff 0 -0.5
 vcmc cmc 0 {vdd/4}
 xota avdd 0 vip vin vop von foldp foldn cmc vbn vbcn vbcp vbp ota_fc
 

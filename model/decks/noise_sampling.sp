@@ -29,8 +29,10 @@ vclosen outn oan 0
 xdut avdd 0 ibias inp inn outp outn oap oan p1 p1b p1e p2 p2b pr prb cm1 cm1b cm2 cm2b
 + 0 0 0 0 0 high high high high high high 0 0 high 0 hold_loop
 
-* charge that the summing node freezes when P1E opens, as a voltage across Cs, both sides
-bsampled sampled 0 v = v(xdut.ap) - v(xdut.xp) - v(xdut.an) + v(xdut.xn)
+* Sampled output, Vap - Vx/beta on each side. The charge frozen when P1E opens is
+* Cs (Vx - Vap) + Cp Vx, and the hold gives it back as Vap - Vx/beta. The model bench sets
+* hold_beta from its hold run.
+bsampled sampled 0 v = v(xdut.ap) - v(xdut.an) - (v(xdut.xp) - v(xdut.xn))/{hold_beta}
 
 * Hold the nodes that have no DC path (bootstrapped gates, CMC) for .op and .noise only.
 * Each resistor is open in the transient, 1 Mohm in .op and 1 Tohm in .noise, and its far end

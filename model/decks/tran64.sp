@@ -40,9 +40,20 @@ xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp sh_top
 
 .options method=gear reltol=1e-4
+.tran 0.5n 9250n 2800n 2n
+
 .control
 save clk outp outn
-tran 0.5n 7650n 1200n 2n
+
+* Settle at the default tolerance, then record from 2.8 us at the record's own. Until about
+* 2.5 us the bias and the output common mode still settle, and at slow_hot that left up to
+* 47 uV in the first held samples (see the design notes). The options take effect on resume
+* only for a run of the deck's own .tran, and the stop prints "run simulation interrupted".
+stop when time > 2750n
+run
+option reltol=1e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-14
+delete all
+resume
 wrdata tran64.dat v(clk) v(outp,outn)
 .endc
 .end

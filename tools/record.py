@@ -1,0 +1,112 @@
+"""Record the runs that CI leaves out in doc/, from the folders of their make targets"""
+
+import csv
+import datetime
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUE = re.compile(r"^(\w+) = (\S+)$", re.M)
+TOLERANCES = ["1e_4", "1e_5", "1e_6"]
+
+
+class RecordError(Exception):
+    pass
+
+
+def today():
+    return datetime.date.today().isoformat()
+
+
+def offsets(folder):
+    """Offset before calibration of every mismatch seed, from the hold bench's values."""
+    path = folder / "spec" / "values.csv"
+    try:
+        with open(path) as stream:
+            found = [(row["where"], float(row["value"])) for row in csv.DictReader(stream)
+                     if row["row"] == "offset_uncalibrated"]
+    except (OSError, KeyError, ValueError) as error:
+        raise RecordError(f"cannot read {path}: {error}") from None
+    if len(found) < 8:
+        raise RecordError(f"{path} holds {len(found)} seeds of offset_uncalibrated, not 8")
+    lines = [
+        "# Offset before calibration",
+        "",
+        f"Written by tools/record.py from `make offsets` on {today()}. The hold bench ran at typical with",
+        "the trim at mid-code (100000) and the calibration logic idle, on every mismatch seed of",
+        "tools/records.toml, with the sampler extracted from its layout and every other block a schematic.",
+        "The offset is the mean held error of the distinct levels of the staircase.",
+        "",
+        "| Run | Offset (mV) |",
+        "|---|---|",
+        *[f"| {where} | {value:.3f} |" for where, value in found],
+        "",
+        f"The offsets lie between {min(value for _, value in found):.3f} and {max(value for _, value in found):.3f} mV.",
+    ]
+    (ROOT / "doc" / "offset_before_calibration.md").write_text("\n".join(lines) + "\n")
+    print("record: wrote doc/offset_before_calibration.md")
+
+
+def printed(log):
+    values = {}
+    for name, text in VALUE.findall(log):
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise RecordError(f"{name} is printed as {text!r}") from None
+    return values
+
+
+def tolerance(folder):
+    """HD3, floor, error against the reference and CPU time of each record tolerance, at each corner run."""
+    rows = []
+    for log in sorted((folder / "spec" / "tolerance").glob("*/command.log")):
+        text = log.read_text(errors="replace")
+        values = printed(text)
+        corner = log.parent.name
+        reference = values.get("reference_reltol")
+        for tag in TOLERANCES:
+            names = [f"hd3_{tag}_dbc", f"floor_{tag}_dbc", f"cpu_{tag}_s"]
+            if all(name not in values for name in names):
+                failed = re.search(rf"tolerance: (tran64_{tag.replace('_', '-0')}\S* failed.*?);", text)
+                reason = failed[1] if failed else "no figure was printed"
+                rows.append(f"| {corner} | {tag.replace('_', '-')} | {reason} | | | |")
+                continue
+            if any(name not in values for name in names):
+                raise RecordError(f"{log} lacks one of {', '.join(names)}")
+            error = values.get(f"error_{tag}_dbc")
+            rows.append(f"| {corner} | {tag.replace('_', '-')} | {values[names[0]]:.2f} | {values[names[1]]:.2f} | "
+                        f"{'reference' if error is None else f'{error:.2f}'} | {values[names[2]]:.0f} |")
+        if reference is None:
+            raise RecordError(f"{log} names no reference tolerance")
+    if not rows:
+        raise RecordError(f"no corner of the tolerance bench ran in {folder}")
+    lines = [
+        "# Coherent transient against its record tolerance",
+        "",
+        f"Written by tools/record.py from `make hd3-tolerance` on {today()}. The coherent transient of the",
+        "model bench (64 samples at 31/64 of the clock, 2 Vpp, record from 2.8 us) ran with the record",
+        "at reltol 1e-4 (the CI deck), 1e-5 and 1e-6, vntol, abstol and chgtol scaled with reltol, on",
+        "the schematic blocks with the sampler extracted. The error is the third-harmonic bin of the",
+        "difference between a record and the tightest one that completed at the same corner, against",
+        "the signal. The CPU time is that of one thread.",
+        "",
+        "| Corner | reltol | HD3 (dBc) | Even-bin floor (dBc) | Error against the reference (dBc) | CPU (s) |",
+        "|---|---|---|---|---|---|",
+        *rows,
+    ]
+    (ROOT / "doc" / "attempts" / "hd3_tolerance.md").write_text("\n".join(lines) + "\n")
+    print("record: wrote doc/attempts/hd3_tolerance.md")
+
+
+if __name__ == "__main__":
+    targets = {"offsets": offsets, "tolerance": tolerance}
+    if len(sys.argv) != 3 or sys.argv[1] not in targets:
+        print("usage: record.py offsets|tolerance FOLDER", file=sys.stderr)
+        sys.exit(2)
+    try:
+        targets[sys.argv[1]](Path(sys.argv[2]))
+    except RecordError as error:
+        print(f"record: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -137,15 +137,43 @@ that made them, and all of them come from schematic simulations unless they say 
 
 ## HD3 agreement
 
-The model's third harmonic lies between -102 and -117 dBc at the four corners, far under the
--66 dBc that the SFDR row allows, and the 64-sample transient cannot resolve it. Three attempts
-are recorded in doc/attempts/ (hd3_agree_1.md to hd3_agree_3.md): a record that still held
-start-up settling, a settled record at reltol 1e-4, and a settled record with a charge tolerance
-of 1e-16 C. Only the last agrees, and only at typical (1.4 dB). The transient's floor is never
-20 dB under the harmonic it reports, which a run at ten times the accuracy would need to show, so
-the row stays open in signoff/pending with its best figure. With the switched next stage and the
-clock edges in quarters, the sign-off run of 2026-12-24 read 2.3 dB at typical and 3.23 to
-4.74 dB at the other three corners.
+- **A coherent record that began before the circuit had settled.** The 64-sample transient
+  started its record at 1.2 us, and its even bins, which a mirror-image circuit at bin 31 of 64
+  leaves empty, lay 1.5 dB under its third harmonic at slow_hot and 8 dB under it at typical.
+  Steps of 0.5 ns, breakpoints every 20 ps after the hold edges and reltol 1e-5 moved neither
+  (doc/attempts/hd3_agree_4.md and _5.md). The mean of each sample and the one 32 periods later
+  showed a residue that alternated in sign and decayed over 16 samples, from 47 uV at slow_hot,
+  while the bias nodes and the output common mode were still moving by millivolts. The record
+  now starts at 2.8 us. Windows of the same 14 us runs at reltol 1e-4 read a harmonic that no
+  longer moves with the start from 2.5 us on, with the floor 28 to 39 dB under it.
+- **Options changed while a transient was paused did nothing.** `option reltol=...` after a
+  `stop` and before `resume` is ignored by a run of the `tran` command, but taken by a run of the
+  deck's own `.tran` line. The coherent transient is written that way, so that its record can run
+  at another tolerance than the start-up. The stop also prints "run simulation interrupted",
+  which is no error.
+- **Settling at reltol 1e-3 cost floor.** Running the first 2.75 us at reltol 1e-3 saved a fifth
+  of the coherent transient's CPU time at slow_hot and none at typical, and raised the floor at
+  slow_hot from -134.7 to -127.7 dBc, so the whole run stays at reltol 1e-4.
+- **The reference at reltol 1e-6 stopped at slow_hot** with "timestep too small" at 5.21 us, on
+  the current of the bench's logic supply. doc/attempts/hd3_tolerance.md records the failure
+  beside the runs that completed.
+- **Tracking counted through Cs alone.** The model charged the sampling capacitor through the
+  50 ohm source and the switch, and missed the rest of the load on each node. A deck of fast
+  ramps (15 V/us, the steepest slope of the input) now gives, against the input, the capacitance
+  that the source charges (0.97 to 1.12 pF over the corners) and the one that the switch charges,
+  and the model tracks with Rs Cin(vin) + Ron(vin) Cs(vin). Its tracking harmonic at 31/64 of the
+  clock came to within 2.5 dB of what the switch's drain shows in the transient at slow_hot.
+- **A summing-node harmonic that no block simulation shows.** At slow_hot the model read -102.8
+  dBc against -97.8 dBc in the transient. The transient's own nodes split the difference. The held
+  output minus the charge frozen when P1E opens (the hold's share) holds 7.1 to 7.5 uV of third
+  harmonic at 1, 15, 23 and 31 of 64, as the model's gain and pedestal give. The tracked drain of
+  the switch holds 2.2 uV at 31/64, as the model's tracking gives. The rest is the summing nodes'
+  own voltage at the sampling instant, -Vx/beta, 0.6 uV at 15/64 and 6.4 uV at 31/64. The DC
+  staircase cannot see it, because no current flows into Cs at a constant input, and a sine
+  tracked with the switch held on shows a harmonic there only while it settles, which decays to
+  under 1 uV. It comes from the sampling sequence itself, where each sampling phase starts from
+  the previous held value, and the model has no block simulation of it yet. hd3_agree stays open
+  in signoff/pending with its best figure (doc/attempts/hd3_agree_6.md).
 
 ## CPU time
 
