@@ -62,7 +62,7 @@ offsets: build
 	signoff sim tools/records.toml hold --corner typical --out build/records/offsets
 	$(PYTHON) tools/record.py offsets build/records/offsets
 
-# the coherent transient at three record tolerances, outside CI, about 3 hours on 6 cores;
+# the coherent transient at three record tolerances, outside CI, about 70 minutes on 6 cores;
 # records doc/attempts/hd3_tolerance.md
 hd3-tolerance: build
 	signoff sim tools/records.toml tolerance --corner typical,slow_hot --out build/records/tolerance; \

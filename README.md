@@ -21,29 +21,29 @@ doc/datasheet.md.
 
 ## Results
 
-Worst value over the four corners of the sign-off. Every block is simulated from its schematic
-with estimated wire loads, except the sampler, which is extracted from its drawn layout. S6 is
-the run `signoff run signoff/jewelholdfront.toml` of 2026-12-24. It stopped two start-up runs in
-the supply ramp, so the start-up rows come from R36, the 36 start-up runs of the same decks with
-steps held to 0.5 ns, run outside sign-off on the same day. SFDR and SNR come from the model, fed
-by block simulations at each corner, and the noise in the SNR is an estimate from .noise.
+Worst value over the four corners, from the clean-clone CI run of 2026-12-24 (its report is
+build/signoff/jewelholdfront/report.json). Every block is simulated from its schematic with
+estimated wire loads, except the sampler, which is extracted from its drawn layout. SFDR and SNR
+come from the model, fed by block simulations at each corner, for a 2 Vpp input at 2047/4096 of
+the clock (4.998 MHz). The noise in the SNR is an estimate from .noise, and the SNR includes 2 ps
+rms of clock jitter.
 
-| Row | Limit | Worst | Run |
+| Row | Limit | Worst | Source |
 |---|---|---|---|
-| Held error, full-range staircase | 1.95 mV | 0.71 mV at fast_hot | S6, schematic |
-| Settling error 40 ns after the hold edge, 2 V steps | 1 mV | 0.0019 mV at slow_cold | S6, schematic |
-| Input-dependent pedestal | 0.5 mV | 0.095 mV at fast_hot | S6, schematic |
-| Offset after calibration, 32 seeds and 4 nominal runs | +-1.5 mV | -0.833 mV at fast_hot, seed 3 | R36, schematic |
-| First valid sample after reset release | 5 us | 3.876 us at slow_cold | R36, schematic |
-| SFDR, 2 Vpp near Nyquist | 66 dB | 103.2 dB at slow_hot | S6, model |
-| SNR, same input | 68 dB | 70.5 dB at fast_hot | S6, model with .noise estimate |
-| Power at typical, 3.3 V, 10 MS/s | 8 mW | 3.84 mW | S6, schematic |
-| OTA phase margin in hold | 55 deg | 72.7 deg at fast_hot | S6, schematic |
-| CMFB phase margin in hold | 45 deg | 87.0 deg at slow_hot | S6, schematic |
-| CMFB phase margin while sampling, next stage disconnected | 45 deg | 85.1 deg at slow_hot | S6, schematic |
-| Model HD3 against the 64-sample transient | 3 dB | 4.74 dB at slow_hot, unmet | S6, model and schematic |
-| Calibration logic bench failures, reset unknowns | 0 | 0 | S6, RTL |
-| Calibration logic flow: violations, slack slow and fast | 0, 0 ns, 0 ns | 0, 0.564 ns, 0.207 ns | S6, OpenROAD |
+| Held error, full-range staircase | 1.95 mV | 0.71 mV at fast_hot | schematic |
+| Settling error 40 ns after the hold edge, 2 V steps | 1 mV | 0.0019 mV at slow_cold | schematic |
+| Input-dependent pedestal | 0.5 mV | 0.095 mV at fast_hot | schematic |
+| Offset after calibration, 8 mismatch seeds a corner | +-1.5 mV | -0.827 mV at fast_hot, seed 3 | schematic |
+| First valid sample after reset release | 5 us | 3.876 us at slow_hot | schematic |
+| SFDR | 66 dB | 102.8 dB at slow_hot | model |
+| SNR | 68 dB | 69.9 dB at fast_hot | model with .noise estimate |
+| Power at typical, 3.3 V, 10 MS/s | 8 mW | 3.84 mW | schematic |
+| OTA phase margin in hold | 55 deg | 72.7 deg at fast_hot | schematic |
+| CMFB phase margin in hold | 45 deg | 87.0 deg at slow_hot | schematic |
+| CMFB phase margin while sampling, next stage disconnected | 45 deg | 85.1 deg at slow_hot | schematic |
+| Model HD3 against the 64-sample transient at 31/64 of the clock | 3 dB | 5.03 dB at slow_hot, unmet; 0.04 to 2.27 dB elsewhere | model and schematic |
+| Calibration logic bench failures, reset unknowns | 0 | 0 | RTL |
+| Calibration logic flow: violations, slack slow and fast | 0, 0 ns, 0 ns | 0, 0.564 ns, 0.207 ns | OpenROAD |
 
 ## Getting started
 
@@ -61,8 +61,17 @@ corner. It prints the time from the reset release to the first valid sample and 
 that sample after calibration.
 
 `make test` runs the unit tests of the measurement code and the model, checks the generated
-netlist, runs the logic benches, then `signoff run` on every configuration in signoff/, whole,
-and prints signoff/pending. CI runs the same through `.ci/run`.
+netlist, runs the logic benches, then `signoff run` on every configuration in signoff/, whole and
+side by side, with a log of each in build/logs/, and prints signoff/pending. CI runs the same
+through `.ci/run`, which runs `.ci/setup` first.
+
+Two runs are too long for CI. Each is a make target that writes its record into doc/, failures
+included.
+
+| Target | Record | What it runs |
+|---|---|---|
+| `make offsets` | doc/offset_before_calibration.md | the hold bench at typical with the trim at mid-code, 8 mismatch seeds |
+| `make hd3-tolerance` | doc/attempts/hd3_tolerance.md | the coherent transient at typical and slow_hot with its record at reltol 1e-4, 1e-5 and 1e-6 |
 
 The machine image must carry the EDA tools (ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD,
 KLayout, Magic, netgen), the IHP SG13G2 PDK under `$PDK_ROOT` and the OpenROAD flow scripts under
@@ -80,6 +89,9 @@ signoff/pending with its reason, and it is not a release.
 |---|---|---|
 | signoff/jewelholdfront.toml | models | every row of the specification: hold, stability, start-up, model, logic and flow benches, and the project's own rows |
 | signoff/sampler.toml | analog | the drawn sampler with its on-resistance row |
+
+tools/records.toml adds the bench and rows of the two recorded runs to the models configuration.
+It is no sign-off configuration, and CI does not run it.
 
 signoff/jewelholdfront.limits.toml is an unchanged copy of the locked limits and is never edited.
 
@@ -99,9 +111,9 @@ signoff sim signoff/jewelholdfront.toml hold --corner typical --out build/sim
 | model/ | the error and noise model, its decks and its command bench |
 | layout/ | sampler.py, which draws the sampler from the kit's parametric cells |
 | flow/ | the stock OpenROAD flow configuration of the sequencer and its run script |
-| tools/ | the writer of benches/hold_loop.sp, the block-bench sweep and the plot scripts |
+| tools/ | the writer of benches/hold_loop.sp, the block-bench sweep, the plot scripts, and the configuration and writer of the recorded runs |
 | signoff/ | the locked limits copy, the configurations and the pending list |
-| doc/ | datasheet, design review, design notes and plots |
+| doc/ | datasheet, design review, design notes, the records of the recorded runs and of the HD3 attempts (doc/attempts/), and plots |
 | tests/ | unit tests, planted faults (tests/faults/) and test inputs (tests/cases/, tests/fixtures/) |
 
 Python scripts use the system Python 3 with NumPy. The layout script runs under `$PYTHON_EXE`,

@@ -50,55 +50,97 @@ DAC is switched while calibrating and removed afterwards, which centres the resi
 ## Characteristics
 
 Worst value over the four corners of the sign-off (typical; ss, 3.0 V, -40 C; ss, 3.0 V,
-85 C; ff, 3.6 V, 85 C). Rows marked S6 come from the run `signoff run
-signoff/jewelholdfront.toml` of 2026-12-24 (S6 below), on the schematic with the sampler
-extracted from its layout. That run stopped two start-up runs in the supply ramp, so the start-up
-rows come from the 36 start-up runs (4 corners, 8 mismatch seeds each) of the same decks with
-steps held to 0.5 ns, run outside sign-off on the same day (R36), on the schematic with the
-sampler extracted. SFDR and SNR come from the model, fed by block simulations at each corner,
-and the noise in the SNR is an estimate from .noise, because ngspice has no periodic noise
-analysis.
+85 C; ff, 3.6 V, 85 C), from the clean-clone CI run of 2026-12-24 (CI below), with every block
+simulated from its schematic and the sampler extracted from its layout. SFDR and SNR come from
+the model, fed by block simulations at each corner, for a 2 Vpp input at 2047/4096 of the clock
+(4.998 MHz). The noise in the SNR is an estimate from .noise, because ngspice has no periodic
+noise analysis, and the SNR includes 2 ps rms of jitter on the sampling edge.
 
 | Parameter | Limit | Typical | Worst | Worst at | Run |
 |---|---|---|---|---|---|
-| Held error of a full-range staircase | 1.95 mV | 0.63 mV | 0.71 mV | fast_hot | S6 |
-| Settling error 40 ns after the hold edge, 2 V steps | 1 mV | 0.0013 mV | 0.0019 mV | slow_cold | S6 |
-| Input-dependent pedestal | 0.5 mV | 0.040 mV | 0.095 mV | fast_hot | S6 |
-| Offset after calibration, every seed | +-1.5 mV | 0.150 mV | -0.833 mV | fast_hot, seed 3 | R36 |
-| First valid sample after reset release | 5 us | 3.876 us | 3.876 us | slow_cold | R36 |
-| SFDR, 2 Vpp at 4.84 MHz, model | 66 dB | 114.5 dB | 103.2 dB | slow_hot | S6 |
-| SNR, same input, model with .noise estimate | 68 dB | 71.6 dB | 70.5 dB | fast_hot | S6 |
-| Power at 3.3 V, 10 MS/s | 8 mW | 3.84 mW | | typical only | S6 |
-| OTA phase margin in hold, 1 pF load | 55 deg | 73.7 deg | 72.7 deg | fast_hot | S6 |
-| CMFB phase margin in hold | 45 deg | 88.8 deg | 87.0 deg | slow_hot | S6 |
-| CMFB phase margin while sampling, next stage disconnected | 45 deg | 86.8 deg | 85.1 deg | slow_hot | S6 |
-| Hold-loop unity-gain frequency | | 144 MHz | 113 MHz | slow_hot | S6 |
-| OTA gain at the ends of the swing, from the held levels | | 76.3 dB | 74.0 dB | slow_hot | S6 |
-| P2 delay after the hold edge | | 2.25 ns | 3.37 ns | slow_hot | S6 |
-| Slewing time of a 2 V step | | 5.1 ns | 6.1 ns | slow_cold | S6 |
-| Input switch on-resistance, 1.15 to 2.15 V | 200 ohm | 91 ohm | 132 ohm | slow_hot | S6 |
-| Model HD3 against the 64-sample transient | 3 dB | 2.3 dB | 4.74 dB | slow_hot | S6, unmet |
+| Held error of a full-range staircase | 1.95 mV | 0.63 mV | 0.71 mV | fast_hot | CI |
+| Settling error 40 ns after the hold edge, 2 V steps | 1 mV | 0.0013 mV | 0.0019 mV | slow_cold | CI |
+| Input-dependent pedestal | 0.5 mV | 0.040 mV | 0.095 mV | fast_hot | CI |
+| Offset after calibration, 8 mismatch seeds a corner | +-1.5 mV | 0.149 mV | -0.827 mV | fast_hot, seed 3 | CI |
+| First valid sample after reset release | 5 us | 3.876 us | 3.876 us | slow_hot | CI |
+| SFDR, 2 Vpp at 4.998 MHz, model | 66 dB | 107.3 dB | 102.8 dB | slow_hot | CI |
+| SNR, same input, model with .noise estimate and 2 ps of jitter | 68 dB | 71.1 dB | 69.9 dB | fast_hot | CI |
+| Power at 3.3 V, 10 MS/s | 8 mW | 3.84 mW | | typical only | CI |
+| OTA phase margin in hold, 1 pF load | 55 deg | 73.7 deg | 72.7 deg | fast_hot | CI |
+| CMFB phase margin in hold | 45 deg | 88.8 deg | 87.0 deg | slow_hot | CI |
+| CMFB phase margin while sampling, next stage disconnected | 45 deg | 86.8 deg | 85.1 deg | slow_hot | CI |
+| Hold-loop unity-gain frequency | | 144 MHz | 113 MHz | slow_hot | CI |
+| OTA gain at the ends of the swing, from the held levels | | 76.2 dB | 74.0 dB | slow_hot | CI |
+| P2 delay after the hold edge | | 2.25 ns | 3.37 ns | slow_hot | CI |
+| Slewing time of a 2 V step | | 5.1 ns | 6.1 ns | slow_cold | CI |
+| Input switch on-resistance, 1.05 to 2.35 V | | 91 ohm | 132 ohm | slow_hot | CI, model bench |
+| Model HD3 against the 64-sample transient at 31/64 of the clock | 3 dB | 0.04 dB | 5.03 dB | slow_hot, unmet | CI |
 
 The transient benches load each output with a SAR converter's 1 pF sampling capacitor, which is
 connected through kit switches only in hold and keeps the previous sample while CLK is high, so
 every hold charges it from the last held value. The slewing time counts from P2 until the OTA's
 differential input falls below 0.3 V, the input at which its tail current is no longer steered
 to one side. It exceeds the 5.5 ns that the plan set aside, but the settling error at 40 ns stays
-under 2 uV at every corner.
+under 2 uV at every corner. The on-resistance row of the specification is judged in
+signoff/sampler.toml, which is open until the bootstrap drivers are drawn.
 
-The third-harmonic agreement is unmet. The model puts HD3 between -103 and -119 dBc, and the
-64-sample transient cannot resolve a harmonic that small, so the two differ by up to 4.74 dB. The
-row is printed as unmet in signoff/pending, with the three recorded attempts.
+## Linearity and noise
+
+The model splits the third harmonic at 4.998 MHz into its mechanisms, each taken alone. No single
+one dominates. The switch's tracking is the largest at typical and fast_hot, the input's loading
+through the source at slow_cold, and the OTA's gain at slow_hot, which sets the worst SFDR. The
+mechanisms add nearly in phase, so the total lies 2.5 to 6.4 dB above the largest of them.
+
+| Mechanism, HD3 alone (dBc) | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Input loading through the 50 ohm source, Rs Cin(vin) | -118.6 | -111.7 | -116.6 | -117.2 |
+| Switch tracking, Ron(vin) Cs(vin) | -113.4 | -112.2 | -116.1 | -110.8 |
+| OTA gain over the swing | -114.3 | -114.3 | -105.3 | -113.9 |
+| Charge error (pedestal) | -140.1 | -123.8 | -115.8 | -127.4 |
+| Settling left 49 ns after the hold edge | -122.7 | -122.7 | -126.0 | -120.8 |
+| All together, SFDR | 107.3 dB | 105.3 dB | 102.8 dB | 105.3 dB |
+
+The 64-sample coherent transient (31/64 of the clock) checks the model on transistors. Its record
+starts at 2.8 us, once the bias and the output common mode have settled, and its even bins, which
+the mirror-image circuit leaves empty, give its numerical floor.
+
+| Corner | Model HD3 (dBc) | Transient HD3 (dBc) | Transient floor (dBc) | Difference (dB) |
+|---|---|---|---|---|
+| typical | -107.4 | -107.5 | -131.8 | 0.04 |
+| slow_cold | -105.5 | -103.2 | -142.1 | 2.27 |
+| slow_hot | -102.8 | -97.8 | -131.0 | 5.03 |
+| fast_hot | -105.4 | -107.6 | -133.8 | 2.12 |
+
+The agreement is missed at slow_hot. There the transient carries a share that the model lacks,
+the summing nodes' own voltage when P1E opens, which grows steeply toward Nyquist (design notes,
+HD3 agreement). The row is printed as unmet in signoff/pending, with six recorded attempts in
+doc/attempts/. `make hd3-tolerance` ran the same record at reltol 1e-5 and 1e-6 on 2026-12-24
+(doc/attempts/hd3_tolerance.md). At typical the CI record's HD3 lies 0.6 dB from the 1e-6
+reference and its error at the third-harmonic bin is -128.6 dBc. At slow_hot the 1e-6 run
+stopped, and the CI record lies 0.1 dB from the 1e-5 one.
+
+SNR against clock jitter at 4.998 MHz, from the model in the CI run:
+
+| Jitter, rms | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| 0 ps | 71.3 dB | 72.8 dB | 70.8 dB | 70.1 dB |
+| 2 ps (model.snr_db) | 71.1 dB | 72.4 dB | 70.6 dB | 69.9 dB |
+| 5 ps | 70.1 dB | 71.1 dB | 69.7 dB | 69.1 dB |
+| 10 ps | 67.6 dB | 68.2 dB | 67.4 dB | 67.1 dB |
+| Largest jitter for 68 dB | 9.3 ps | 10.3 ps | 8.8 ps | 7.8 ps |
+
+The clock that you supply must keep its jitter at the sampling edge under 7.8 ps rms to hold the
+SNR row at every corner, and the 2 ps that model.snr_db assumes leaves 1.9 dB of margin.
 
 ## Offset, pedestal and area
 
 | Quantity | Value | Run |
 |---|---|---|
-| Offset before calibration, nominal devices, trim at mid-code | -0.40 to -0.51 mV over the corners | S6, hold bench |
-| Offset before calibration, mismatch seeds 1 to 4 at typical | 4.70, 0.54, 1.62 and -0.72 mV | hold bench with mismatch, run outside sign-off, schematic sampler |
-| Offset after calibration | -0.833 to 0.265 mV over 36 runs | R36 |
-| Uncalibrated fixed pedestal (mean of Vout - Vin - Vx/beta) | -0.016 to -0.025 mV over the corners | S6 |
-| Sampler area, drawn | 2,140 um2 | `signoff run signoff/sampler.toml`, LVS |
+| Offset before calibration, nominal devices, trim at mid-code | -0.40 to -0.51 mV over the corners | CI, hold bench |
+| Offset before calibration, 8 mismatch seeds at typical | -2.265 to 2.727 mV | `make offsets` of 2026-12-24, doc/offset_before_calibration.md |
+| Offset after calibration, 32 mismatch runs and 4 nominal runs | -0.827 to 0.302 mV | CI |
+| Uncalibrated fixed pedestal (mean of Vout - Vin - Vx/beta) | -0.016 to -0.025 mV over the corners | CI, hold bench |
+| Sampler area, drawn | 2,140 um2 | CI, `signoff run signoff/sampler.toml` |
 | Device and capacitor area of every block | 8,250 um2 | sum of W x L and capacitor w x l in cells/, not a layout |
 
 Only the sampler is drawn. The other blocks are schematics, so the area of the whole analog part
@@ -108,7 +150,7 @@ is not known yet. Their devices and capacitors add up to 6,900 um2, and the samp
 
 ## Plots
 
-The plots come from run S6 at typical, and the layout from layout/sampler.py.
+The plots come from `make plots` on the CI run at typical, and the layout from layout/sampler.py.
 
 ![Held error and pedestal across the staircase](hold_staircase.png)
 

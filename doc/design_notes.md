@@ -54,6 +54,12 @@ that made them, and all of them come from schematic simulations unless they say 
     trapezoidal integration stopped one, and steps held to 0.5 ns stopped none. The start-up
     bench now runs with steps of at most 0.5 ns, and all 36 whole start-up runs completed with
     it.
+- **`make plots` found no matplotlib.** The system Python has none, and .ci/setup did not install
+  it. .ci/setup now installs python3-matplotlib.
+- **The tolerance record stopped with its run.** `make hd3-tolerance` stopped at the failed run at
+  reltol 1e-6 (slow_hot) before the record was written. The recipe now writes the record whatever
+  the run returned and then returns that status. The record of 2026-12-24 was written by that
+  second step alone, from the folder that the first target left.
 - **No operating point for the whole top level.** An operating point of the level shifters and
   the phase generator does not converge, so ngspice fell back to a transient operating point and
   left the OTA dead. The small-signal benches use benches/hold_loop.sp, the analog part of the
@@ -160,7 +166,7 @@ that made them, and all of them come from schematic simulations unless they say 
 - **Tracking counted through Cs alone.** The model charged the sampling capacitor through the
   50 ohm source and the switch, and missed the rest of the load on each node. A deck of fast
   ramps (15 V/us, the steepest slope of the input) now gives, against the input, the capacitance
-  that the source charges (0.97 to 1.12 pF over the corners) and the one that the switch charges,
+  that the source charges (0.85 to 1.00 pF over the corners) and the one that the switch charges,
   and the model tracks with Rs Cin(vin) + Ron(vin) Cs(vin). Its tracking harmonic at 31/64 of the
   clock came to within 2.5 dB of what the switch's drain shows in the transient at slow_hot.
 - **A summing-node harmonic that no block simulation shows.** At slow_hot the model read -102.8
@@ -173,26 +179,38 @@ that made them, and all of them come from schematic simulations unless they say 
   tracked with the switch held on shows a harmonic there only while it settles, which decays to
   under 1 uV. It comes from the sampling sequence itself, where each sampling phase starts from
   the previous held value, and the model has no block simulation of it yet. hd3_agree stays open
-  in signoff/pending with its best figure (doc/attempts/hd3_agree_6.md).
+  in signoff/pending with its best figure. In the clean CI run of 2026-12-24 it is met at typical,
+  slow_cold and fast_hot (0.04 to 2.27 dB) and missed at slow_hot (5.03 dB), see
+  doc/attempts/hd3_agree_6.md.
 
 ## CPU time
 
-The budget is 3 minutes for a whole-circuit transient of 5 us on one thread. Measured at
-slow_hot on this machine with `/usr/bin/time`, one thread a run, while other simulations shared
-the machine, with about 480 transistors of which 260 sit in the level shifters and the phase
-generator:
+The budget is 3 minutes for a whole-circuit transient of 5 us on one thread. The model bench
+prints the CPU time of each of its decks, and the table takes those of the clean-clone CI run of
+2026-12-24. The start-up figure is the `/usr/bin/time` of `signoff sim signoff/jewelholdfront.toml
+startup` on the same decks, all 36 runs, on the same day. Other runs shared the machine in both.
 
-| Run | Length | Tolerance, largest step | CPU time | Per 5 us |
-|---|---|---|---|---|
-| startup | 5.93 us | reltol 1e-3, 0.5 ns | 3 min 24 s | 2 min 52 s |
-| hold | 2.52 us | reltol 1e-4, 0.5 ns | 2 min 35 s | 5 min 8 s |
-| model tran64 | 7.65 us | reltol 1e-4, 2 ns | 6 min 40 s | 4 min 22 s |
-| stability (transient, .op and four .ac, two copies) | 1.46 us | reltol 1e-4 | 50 s | |
+| Run | Length | Tolerance, largest step | CPU time |
+|---|---|---|---|
+| startup, 36 runs | 4.43 us | reltol 1e-3, 0.5 ns | 115 min in all, about 3.2 min a run |
+| hold, in the model bench | 2.52 us | reltol 1e-4, 0.5 ns | 3.0 to 5.9 min |
+| model tran64 | 9.25 us | reltol 1e-4, 2 ns | 10.2 min (slow_hot) to 18.8 min (slow_cold) |
+| model, other five decks | | | 3.4 to 4.3 min a corner |
 
-The start-up bench, which CI runs 36 times, meets the budget. The hold and coherent transients
-run at reltol 1e-4, because the settling and harmonic figures sit far below 1e-3 of the node
-voltages, and they miss the per-microsecond budget, but each runs only once a corner. At reltol
-1e-3 the start-up bench's calibrated offset moved by 0.02 uV against 1e-4 (0.17111 and
-0.17113 mV), so it runs at 1e-3. A whole sign-off run took 44 minutes on 8 cores here, while
-other simulations shared the machine. `.ci/run` on a clean clone with an empty HOME, with nothing
-else running, took 2363 s (39 minutes) and ended SIGNOFF OPEN for both configurations.
+The start-up bench now ramps its supplies in 300 ns and releases reset 236 ns later, which cut
+its runs by a quarter (154 s against 212 s at slow_hot, with the same calibrated offset to
+0.6 uV), and all 36 runs completed. The coherent transient grew by a fifth when its record moved
+to 2.8 us.
+
+`.ci/run` on a clean clone with an empty HOME took 2845 s (47 minutes) and ended SIGNOFF OPEN for
+both configurations. It ran on 7 of the 8 cores, because the reference run of `make
+hd3-tolerance` held the eighth until three minutes before the end. The spec check took 43 of
+those minutes and the planted faults 4. The locked rows put the 36 start-up runs first in the
+queue, so the four model benches start only after about 22 minutes, and the slowest of them
+(slow_cold, whose coherent transient alone takes 19 minutes of CPU) ends the spec check. The
+30-minute aim is not met. The measured runs above add up to about 200 minutes of CPU, and the hold,
+stability, flow, fault and sampler runs to roughly 50 more, against the 240 that 8 cores give in
+30 minutes with no idle core. The only runs that large are the start-up seeds and the coherent
+transients, whose rows, seeds and record length the specification and the floor require. The SFDR margin row,
+which the drain-bootstrap fault reruns, now reads a model bench without the coherent transient,
+so the faults take 4 minutes instead of one more transient.

@@ -42,3 +42,18 @@ tracked with the switch held on leaves no such harmonic once it has settled, and
 cannot show it, so it comes from the sampling sequence, in which each sampling phase starts from
 the previous held value. No block simulation of the model measures it yet, and the row stays open
 with its best figure.
+
+## The clean CI run
+
+From the clean-clone CI run of 2026-12-24 (build/signoff/jewelholdfront/report.json and the
+model bench's log at each corner), schematic blocks with the sampler extracted.
+
+| Corner | Model HD3 (dBc) | Transient HD3 (dBc) | Floor (dBc) | Difference (dB) |
+|---|---|---|---|---|
+| typical | -107.41 | -107.45 | -131.75 | 0.04 |
+| slow_cold | -105.48 | -103.21 | -142.07 | 2.27 |
+| slow_hot | -102.80 | -97.77 | -130.99 | 5.03 |
+| fast_hot | -105.43 | -107.55 | -133.81 | 2.12 |
+
+The row is met at three corners and missed at slow_hot by 2.03 dB, the corner where the
+summing-node term is largest.
