@@ -14,6 +14,7 @@ class MeasurementError(Exception):
 # columns of the hold staircase record, each a differential wave but P2 and the summing nodes' common mode
 HOLD_COLUMNS = ["clk", "vin", "out", "x", "ap", "p2", "x_common"]
 
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file, as {name: array}, with 'time' first.
 

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.bench import SimulationError, environment, held_record, simulate  # noqa: E402
-from model.measure import MeasurementError, even_bin_floor_dbc, harmonic_dbc, spectrum  # noqa: E402
+from model.measure import MeasurementError, aliased_bin, even_bin_floor_dbc, harmonic_dbc, spectrum  # noqa: E402
 
 # record tolerances, the tightest one that completes the reference; vntol, abstol and chgtol scale with reltol
 RELTOLS = [1e-4, 1e-5, 1e-6]
@@ -25,8 +25,7 @@ def error_dbc(samples, reference, signal_bin=31, harmonic=3):
     """Power of samples - reference in the harmonic's bin, against the reference's signal."""
     difference = spectrum(np.asarray(samples) - np.asarray(reference), signal_bin)
     power = spectrum(reference, signal_bin)
-    folded = (harmonic * signal_bin) % len(reference)
-    found = difference[min(folded, len(reference) - folded)]
+    found = difference[aliased_bin(harmonic, signal_bin, len(reference))]
     return 10 * math.log10(found / power[signal_bin]) if found > 0 else -math.inf
 
 
