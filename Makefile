@@ -19,14 +19,17 @@ startup: build
 	signoff sim signoff/jewelholdfront.toml startup --corner typical --samples 0 --out build/startup
 	@grep -h -E "^(first_valid_us|offset_cal_mv) = " build/startup/spec/startup/typical/run.log
 
-# co-simulation library of the calibration logic, and the drawn sampler
-build: setup build/logic/cal_sar_cosim.so build/gds/sampler.gds
+# co-simulation library of the calibration logic, and the drawn sampler and drivers
+build: setup build/logic/cal_sar_cosim.so build/gds/sampler.gds build/gds/boot_drv.gds build/gds/boot_drv_dummy.gds
 
 build/logic/cal_sar_cosim.so: rtl/cal_sar.sv rtl/cal_sar_cosim.sv tests/cosim/build_cosim.sh
 	tests/cosim/build_cosim.sh
 
 build/gds/sampler.gds: layout/sampler.py
 	$(PYTHON_EXE) layout/sampler.py $@
+
+build/gds/boot_drv.gds build/gds/boot_drv_dummy.gds: layout/boot_drv.py
+	$(PYTHON_EXE) layout/boot_drv.py $@
 
 # unit tests, generated files and logic benches, then every configuration whole
 test: unit signoff
@@ -36,6 +39,7 @@ test: unit signoff
 unit: build
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) tools/make_hold_loop.py --check
+	$(PYTHON) tools/floorplan.py --check
 	tb/run_logic.sh
 
 # The configurations run side by side, each with a log of its own, so that the drawn sampler's
@@ -68,9 +72,10 @@ hd3-tolerance: build
 	signoff sim tools/records.toml tolerance --corner typical,slow_hot --out build/records/tolerance; \
 	status=$$?; $(PYTHON) tools/record.py tolerance build/records/tolerance && exit $$status
 
-# datasheet plots from the last sign-off run, and the sampler's layout
-plots: build/gds/sampler.gds
+# datasheet plots from the last sign-off run, the floorplan and the drawn front end
+plots: build/gds/sampler.gds build/gds/boot_drv.gds build/gds/boot_drv_dummy.gds
 	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/floorplan.py
 	$(PYTHON_EXE) tools/layout_png.py
 
 clean:

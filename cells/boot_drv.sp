@@ -1,8 +1,8 @@
 * Bootstrap gate driver
-.subckt boot_drv AVDD VSS PH PHB GATE REF cw=16.3u cl=16.3u
+.subckt boot_drv AVDD VSS PH PHB GATE REF
 
 * bootstrap capacitor, TOP above BOTTOM
-xcb TOP BOTTOM cap_cmim w={cw} l={cl}  ; 0.4 pF beside about 0.1 pF of switch gate keeps 90% of AVDD
+xcb TOP BOTTOM cap_cmim w=16.3u l=16.3u  ; 0.4 pF beside about 0.1 pF of switch gate keeps 90% of AVDD
 
 * recharge while PH is low
 xmcharge TOP GATE AVDD TOP sg13_hv_pmos w=4u l=0.4u  ; gate on GATE, so it stays off when GATE is bootstrapped; refills 0.4 pF in 1 ns
@@ -19,9 +19,4 @@ xmrelease SWITCH GATE TOP TOP sg13_hv_pmos w=0.5u l=0.4u  ; ties SWITCH to TOP w
 xmcascode GATE AVDD MIDDLE VSS sg13_hv_nmos w=2u l=0.45u  ; shares the 5.8 V of a bootstrapped GATE with xmoff
 xmoff MIDDLE PHB VSS VSS sg13_hv_nmos w=2u l=0.45u  ; GATE to ground in about 0.3 ns
 
-* wire loads
-xwtop TOP VSS cparasitic c=4f
-xwbottom BOTTOM VSS cparasitic c=4f
-xwswitch SWITCH VSS cparasitic c=2f
-xwmiddle MIDDLE VSS cparasitic c=1f
 .ends boot_drv

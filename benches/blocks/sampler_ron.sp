@@ -1,6 +1,7 @@
 sampler on-resistance against input
 .include cells/sampler.sp
 .include cells/boot_drv.sp
+.include cells/boot_drv_dummy.sp
 
 .param tramp=5u ilevel=200u
 
@@ -20,11 +21,11 @@ rsinkn an 0 100k
 * drivers for P side
 xbsp avdd 0 p1 p1b gp inp boot_drv
 xbdp avdd 0 p1 p1b gp ap boot_drv
-xbmp avdd 0 p1b p1 gdp ap boot_drv cw=11.5u cl=11.5u
+xbmp avdd 0 p1b p1 gdp ap boot_drv_dummy
 * drivers for N side
 xbsn avdd 0 p1 p1b gn inn boot_drv
 xbdn avdd 0 p1 p1b gn an boot_drv
-xbmn avdd 0 p1b p1 gdn an boot_drv cw=11.5u cl=11.5u
+xbmn avdd 0 p1b p1 gdn an boot_drv_dummy
 
 xdut inp inn ap an xp xn gp gn gdp gdn 0 sampler
 
@@ -37,8 +38,12 @@ let ron = (v(inp) - v(ap))/ilevel
 let vgs = v(gp) - v(inp)
 wrdata ron.dat v(inp) ron vgs
 
-* worst on-resistance across the input range, 1.15 to 2.15 V
-meas tran ron_max_ohm max ron from=607n to=4607n
+* worst on-resistance across the input range, from the 1.15 V instant to the 2.15 V one
+meas tran t_low when v(inp)=1.15
+meas tran t_high when v(inp)=2.15
+let inside = (time ge t_low) & (time le t_high)
+let ron_inside = ron * inside
+meas tran ron_max_ohm max ron_inside
 
 * on-resistance at the ends and the middle of the range
 meas tran ron_1v15 find ron when v(inp)=1.15
