@@ -52,6 +52,12 @@ def hold_loop(text):
     if amplifiers != 1:
         raise SystemExit(f"make_hold_loop: sh_top.sp holds {amplifiers} OTAs, not one")
 
+    # drop the wire loads of nets that only the dropped blocks joined
+    kept = {word.lower() for card in body if card[:1].lower() == "x" and "cparasitic" not in card.split()
+            for word in card.split()[1:-1] if "=" not in word} | {port.lower() for port in PORTS.split()}
+    body = [card for card in body
+            if not (card[:1].lower() == "x" and "cparasitic" in card.split() and card.split()[1].lower() not in kept)]
+
     # every port must reach a device, or the operating point is singular
     nets = {word.lower() for card in body if card[:1].lower() == "x" for word in card.split()[1:-1]
             if "=" not in word}
