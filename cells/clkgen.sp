@@ -52,12 +52,12 @@ xmp_p1sa p1_slow clkdb p1_stack AVDD sg13_hv_pmos w=4u l=0.4u ng=1 $ series pair
 * drive P1 and P1B
 xmn_p1i p1_in p1_slow VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 $ fanout of three into two drivers and the P2 delay
 xmp_p1i p1_in p1_slow AVDD AVDD sg13_hv_pmos w=12u l=0.4u ng=3 $ fanout of three into two drivers and the P2 delay
-xmn_p1bi p1b_in p1_in VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 $ fanout of one, so P1B trails P1 by little
-xmp_p1bi p1b_in p1_in AVDD AVDD sg13_hv_pmos w=18u l=0.4u ng=4 $ fanout of one, so P1B trails P1 by little
-xmn_p1 P1 p1_in VSS VSS sg13_hv_nmos w=7u l=0.45u ng=2 $ 200 fF of bootstrap driver inputs, a little weaker than P1B
-xmp_p1 P1 p1_in AVDD AVDD sg13_hv_pmos w=14u l=0.4u ng=4 $ 200 fF of bootstrap driver inputs, a little weaker than P1B
-xmn_p1b P1B p1b_in VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 $ 200 fF of bootstrap driver inputs
-xmp_p1b P1B p1b_in AVDD AVDD sg13_hv_pmos w=18u l=0.4u ng=4 $ 200 fF of bootstrap driver inputs
+xmn_p1bi p1b_in p1_in VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 $ drives the P1B stage, so P1B trails P1 by little
+xmp_p1bi p1b_in p1_in AVDD AVDD sg13_hv_pmos w=18u l=0.4u ng=4 $ drives the P1B stage, so P1B trails P1 by little
+xmn_p1 P1 p1_in VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ 300 ps edges into 200 fF, so the driver nodes overshoot the rails less
+xmp_p1 P1 p1_in AVDD AVDD sg13_hv_pmos w=4u l=0.4u ng=1 $ 300 ps edges into 200 fF, so the driver nodes overshoot the rails less
+xmn_p1b P1B p1b_in VSS VSS sg13_hv_nmos w=2.3u l=0.45u ng=1 $ as P1, a little stronger
+xmp_p1b P1B p1b_in AVDD AVDD sg13_hv_pmos w=5u l=0.4u ng=1 $ as P1, a little stronger
 
 * select PR from P1 or PRE
 xmn_pra pr_in p1_slow VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ unit drive, like the P1 path

@@ -13,8 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.measure import (HOLD_COLUMNS, MeasurementError, chord_gain, crossings,  # noqa: E402
-                           even_bin_floor_dbc, harmonic_dbc, hold_figures, read_wrdata, value_at)
+from model.measure import (HOLD_COLUMNS, MeasurementError, chord_gain, even_bin_floor_dbc,  # noqa: E402
+                           harmonic_dbc, hold_figures, hold_windows, read_wrdata, value_at)
 from model.sh_model import JITTER_S, MECHANISMS, SOURCE_OHM, Blocks, figures  # noqa: E402
 
 DECKS = {
@@ -31,8 +31,6 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 RECORD_OPTIONS = re.compile(r"^option\s+reltol=", re.I)
 LEAF_INCLUDE = re.compile(r"^\.include\s+cells/(?!sh_top\.sp)\S+\.sp\s*$", re.I)
 PROJECT_INCLUDE = re.compile(r"^\.include\s+((?:cells|benches)/\S+\.sp)\s*$", re.I)
-
-HOLD_AT = 49e-9
 
 # The transient's HD3 must stand this far above the even-bin floor of its own record to count.
 FLOOR_MARGIN_DB = 20.0
@@ -110,10 +108,9 @@ def printed(log, name):
     return value
 
 
-def hold_edges(time, clock, env):
-    """Falling edges of CLK whose sampling instant lies inside the record."""
-    threshold = float(env["SIGNOFF_VDDL"]) / 2
-    return [edge for edge in crossings(time, clock, threshold, falling=True) if edge + HOLD_AT <= time[-1]]
+def holds_in(time, clock, env):
+    """The (edge, end) pair of every whole hold in a record, from its clock."""
+    return hold_windows(time, clock, float(env["SIGNOFF_VDDL"]) / 2)
 
 
 # block simulations
@@ -166,17 +163,17 @@ def held_levels(folder, env):
     """The hold staircase, with every figure of a repeated level averaged over its holds."""
     record = read_wrdata(folder / "hold.dat", HOLD_COLUMNS)
     time = record["time"]
-    edges = hold_edges(time, record["clk"], env)
-    if len(edges) < 12:
-        raise MeasurementError(f"the hold record holds {len(edges)} holds, the staircase needs 12 or more")
-    result = hold_figures(record, edges, [value_at(time, record["vin"], edge) for edge in edges])
+    holds = holds_in(time, record["clk"], env)
+    if len(holds) < 12:
+        raise MeasurementError(f"the hold record holds {len(holds)} holds, the staircase needs 12 or more")
+    result = hold_figures(record, holds, [value_at(time, record["vin"], edge) for edge, _ in holds])
     groups = {}
     for row in result["rows"]:
         groups.setdefault(round(row["level"], 4), []).append(row)
     levels = sorted(groups)
     result["levels"] = {name: np.array([np.mean([row[name] for row in groups[level]]) for level in levels])
                         for name in ("level", "out", "x", "pedestal")}
-    result["x_common"] = float(np.mean([value_at(time, record["x_common"], edge + HOLD_AT) for edge in edges]))
+    result["x_common"] = float(np.mean([value_at(time, record["x_common"], end) for _, end in holds]))
     return result
 
 
@@ -213,10 +210,10 @@ def held_record(folder, env):
     """The 64 held samples of the coherent transient."""
     record = read_wrdata(folder / "tran64.dat", ["clk", "out"])
     time = record["time"]
-    edges = hold_edges(time, record["clk"], env)
-    if len(edges) < 64:
-        raise MeasurementError(f"the coherent transient holds {len(edges)} samples, not 64")
-    return np.array([value_at(time, record["out"], edge + HOLD_AT) for edge in edges[:64]])
+    holds = holds_in(time, record["clk"], env)
+    if len(holds) < 64:
+        raise MeasurementError(f"the coherent transient holds {len(holds)} samples, not 64")
+    return np.array([value_at(time, record["out"], end) for _, end in holds[:64]])
 
 
 def transient_hd3(folder, env):

@@ -128,28 +128,49 @@ def signal_power(samples, signal_bin):
 
 # held samples
 
-def hold_figures(record, edges, levels, settle_at=40e-9, final_at=49e-9):
+def hold_windows(time, clock, threshold, guard=1e-9):
+    """Start and end of every hold in a clock record.
+
+    A hold starts at a falling edge of CLK and ends guard before the next rising edge,
+    so it follows the clock's own duty cycle. A falling edge with no rising edge after it
+    in the record is an unfinished hold and is left out.
+    """
+    falls = crossings(time, clock, threshold, falling=True)
+    rises = crossings(time, clock, threshold, falling=False)
+    holds = []
+    for edge in falls:
+        later = rises[rises > edge]
+        if len(later):
+            end = float(later[0]) - guard
+            if end <= edge:
+                raise MeasurementError(f"the hold at {edge:.4g} s is shorter than its {guard:.3g} s guard")
+            holds.append((float(edge), end))
+    return holds
+
+
+def hold_figures(record, holds, levels, settle_at=40e-9):
     """Held error, settling error and pedestal of a staircase, all differential.
 
     record holds time, out (Vout), x (summing nodes) and ap (flip-side plates),
-    each as differential waves, and edges the hold edges (falling CLK at the pin)
-    whose sample is levels[k]. beta comes from charge conservation on the floating
+    each as differential waves, and holds the (edge, end) pair of each hold, with
+    the edge at falling CLK on the pin and levels[k] its sample.
+    beta comes from charge conservation on the floating
     summing nodes within each hold, dVx = beta dVap, taken between the end of the
     hold and the instant where the plate lies farthest from its final value (just
     after the flip switch shares its charge with the reset output).
     """
-    if len(edges) != len(levels):
-        raise MeasurementError(f"{len(edges)} hold edges for {len(levels)} levels")
-    if not 0 < settle_at < final_at:
-        raise MeasurementError("the settling instant must come before the final one")
+    if len(holds) != len(levels):
+        raise MeasurementError(f"{len(holds)} holds for {len(levels)} levels")
     time = record["time"]
     rows = []
-    for edge, level in zip(edges, levels):
-        out_final = value_at(time, record["out"], edge + final_at)
+    for (edge, end), level in zip(holds, levels):
+        if not 0 < settle_at < end - edge:
+            raise MeasurementError(f"the settling instant lies beyond the end of the hold at {edge:.4g} s")
+        out_final = value_at(time, record["out"], end)
         out_settle = value_at(time, record["out"], edge + settle_at)
-        x_final = value_at(time, record["x"], edge + final_at)
-        ap_final = value_at(time, record["ap"], edge + final_at)
-        window = np.nonzero((time >= edge) & (time <= edge + final_at))[0]
+        x_final = value_at(time, record["x"], end)
+        ap_final = value_at(time, record["ap"], end)
+        window = np.nonzero((time >= edge) & (time <= end))[0]
         if len(window) < 10:
             raise MeasurementError(f"the hold at {edge:.4g} s has only {len(window)} points")
         farthest = window[np.argmax(np.abs(record["ap"][window] - ap_final))]
@@ -187,11 +208,11 @@ def hold_figures(record, edges, levels, settle_at=40e-9, final_at=49e-9):
     }
 
 
-def hold_timing(record, edges, phase_level, steering, final_at=49e-9):
+def hold_timing(record, holds, phase_level, steering):
     """Flip-switch delay and slewing time of each hold.
 
     record holds time, p2 (the flip phase, single-ended) and x (summing nodes,
-    differential). P2 closes where it first rises through phase_level after the hold
+    differential), and holds the (edge, end) pair of each hold. P2 closes where it first rises through phase_level after the hold
     edge. The OTA slews while its differential input is at or above steering, the
     input that steers its whole tail to one side, and slewing ends where |x| last
     falls through steering before the end of the hold.
@@ -199,12 +220,12 @@ def hold_timing(record, edges, phase_level, steering, final_at=49e-9):
     time = record["time"]
     rises = crossings(time, record["p2"], phase_level, falling=False)
     rows = []
-    for edge in edges:
-        after = rises[(rises > edge) & (rises < edge + final_at)]
+    for edge, end in holds:
+        after = rises[(rises > edge) & (rises < end)]
         if len(after) == 0:
             raise MeasurementError(f"P2 never rises through {phase_level:.3g} V in the hold at {edge:.4g} s")
         closed = float(after[0])
-        inside = (time >= closed) & (time <= edge + final_at)
+        inside = (time >= closed) & (time <= end)
         drops = crossings(time[inside], np.abs(record["x"][inside]), steering, falling=True)
         slewing_end = float(drops[-1]) if len(drops) else closed
         if abs(record["x"][inside][-1]) >= steering:
@@ -251,3 +272,35 @@ def chord_gain(vid, vod, outputs):
     moved = inputs - offset
     small = np.abs(outputs) < 1e-6
     return np.where(small, slope, outputs / np.where(small, 1.0, moved))
+
+
+# device stress
+
+def device_stress(record, devices):
+    """Largest voltage between the terminals of each device over a record.
+
+    devices maps a device name to the (drain, gate, source, bulk) names of its nodes in
+    record, with "0" for ground. Each device gets the largest |VGS|, |VGD|, |VDS|, |VGB|
+    and junction voltage (the larger of |VDB| and |VSB|).
+    """
+    if not devices:
+        raise MeasurementError("no device to judge")
+
+    def wave(node):
+        if node == "0":
+            return np.zeros_like(record["time"])
+        if node not in record:
+            raise MeasurementError(f"the record has no node {node}")
+        return record[node]
+
+    result = {}
+    for name, (drain, gate, source, bulk) in devices.items():
+        d, g, s, b = (wave(node) for node in (drain, gate, source, bulk))
+        result[name] = {
+            "vgs": float(np.max(np.abs(g - s))),
+            "vgd": float(np.max(np.abs(g - d))),
+            "vds": float(np.max(np.abs(d - s))),
+            "vgb": float(np.max(np.abs(g - b))),
+            "junction": float(max(np.max(np.abs(d - b)), np.max(np.abs(s - b)))),
+        }
+    return result

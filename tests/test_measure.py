@@ -5,8 +5,9 @@ import math
 import numpy as np
 import pytest
 
-from model.measure import (MeasurementError, chord_gain, crossings, even_bin_floor_dbc, harmonic_dbc, hold_figures,
-                           hold_timing, read_wrdata, sfdr_db, signal_power, spectrum, value_at)
+from model.measure import (MeasurementError, chord_gain, crossings, device_stress, even_bin_floor_dbc, harmonic_dbc,
+                           hold_figures, hold_timing, hold_windows, read_wrdata, sfdr_db, signal_power, spectrum,
+                           value_at)
 
 
 def tone(points, signal_bin, harmonics=()):
@@ -103,22 +104,32 @@ def test_wrdata_refuses_a_missing_file(tmp_path):
 
 # held samples
 
-def staircase(levels, gain=2000.0, cp_over_cs=0.25, charge=lambda level: 0.0, settle=lambda level: 0.0):
-    """A synthetic hold record that obeys charge conservation on the summing nodes."""
+def staircase(levels, gain=2000.0, cp_over_cs=0.25, charge=lambda level: 0.0, settle=lambda level: 0.0,
+              hold=50e-9):
+    """A synthetic hold record that obeys charge conservation on the summing nodes.
+
+    CLK falls through 0.6 V at each edge and rises through it hold later, with 1 ns
+    ramps. Outside the holds the output is reset to zero. Returns the record, the
+    (edge, end) pair of every hold, with the end 1 ns before CLK rises, and beta.
+    """
     beta = 1 / (1 + cp_over_cs)
     period = 100e-9
     time = np.arange(0, period * len(levels) + period, 0.5e-9)
     out = np.zeros_like(time)
     x = np.zeros_like(time)
     ap = np.zeros_like(time)
-    edges = []
+    clock = np.full_like(time, 1.2)
+    holds = []
     for index, level in enumerate(levels):
         edge = index * period + 50e-9
-        edges.append(edge)
+        holds.append((edge, edge + hold - 1e-9))
+        outside = np.maximum(edge - time, time - edge - hold)
+        clock = np.minimum(clock, np.clip(0.6 + 1.2 * outside / 1e-9, 0.0, 1.2))
+
         # reset output, flip at 3 ns, then Vout (1 + 1/(A beta)) = Vin + ped
         # and Vx = beta (Vap - Vin - ped) by charge conservation
         final = (level + charge(level)) / (1 + 1 / (gain * beta))
-        window = (time >= edge) & (time < edge + 50e-9)
+        window = (time >= edge) & (time < edge + hold)
         elapsed = time[window] - edge
         flipped = elapsed >= 3e-9
         approach = final + settle(level) * np.exp(-(elapsed - 40e-9) / 5e-9) * (elapsed > 20e-9)
@@ -126,21 +137,21 @@ def staircase(levels, gain=2000.0, cp_over_cs=0.25, charge=lambda level: 0.0, se
         out[window] = moving
         ap[window] = np.where(flipped, moving, level)
         x[window] = beta * (ap[window] - level - charge(level))
-    return {"time": time, "out": out, "x": x, "ap": ap}, edges, beta
+    return {"time": time, "out": out, "x": x, "ap": ap, "clk": clock}, holds, beta
 
 
 LEVELS = [-1.0, 1.0, -0.818, 0.818, -0.636, 0.636, -0.455, 0.455, -0.273, 0.273, -0.091, 0.091]
 
 
 def test_finite_gain_alone_leaves_no_pedestal():
-    record, edges, _ = staircase(LEVELS)
-    result = hold_figures(record, edges, LEVELS)
+    record, holds, _ = staircase(LEVELS)
+    result = hold_figures(record, holds, LEVELS)
     assert result["ped_var"] < 0.01e-3
 
 
 def test_pedestal_variation_is_the_spread_of_the_charge_error():
-    record, edges, _ = staircase(LEVELS, charge=lambda level: 0.4e-3 * level ** 3 - 0.2e-3)
-    result = hold_figures(record, edges, LEVELS)
+    record, holds, _ = staircase(LEVELS, charge=lambda level: 0.4e-3 * level ** 3 - 0.2e-3)
+    result = hold_figures(record, holds, LEVELS)
     assert result["ped_var"] == pytest.approx(0.8e-3, rel=0.02)
     assert result["ped_mean"] == pytest.approx(-0.2e-3, abs=0.01e-3)
 
@@ -148,31 +159,69 @@ def test_pedestal_variation_is_the_spread_of_the_charge_error():
 def test_held_error_and_settling_pick_the_worst_level_in_either_order():
     settle = {0.455: 0.7e-3, -0.273: -0.3e-3}
     for order in (LEVELS, LEVELS[::-1]):
-        record, edges, _ = staircase(order, settle=lambda level: settle.get(level, 0.0))
-        result = hold_figures(record, edges, order)
+        record, holds, _ = staircase(order, settle=lambda level: settle.get(level, 0.0))
+        result = hold_figures(record, holds, order)
         assert result["settle_err"] == pytest.approx(0.7e-3 * (1 - math.exp(-9 / 5)), rel=0.02)
         assert result["held_err"] == pytest.approx(1 / 1601, rel=0.02)
 
 
 def test_beta_comes_out_of_charge_conservation():
-    record, edges, beta = staircase(LEVELS, cp_over_cs=0.5)
-    assert hold_figures(record, edges, LEVELS)["beta"] == pytest.approx(beta, rel=1e-3)
+    record, holds, beta = staircase(LEVELS, cp_over_cs=0.5)
+    assert hold_figures(record, holds, LEVELS)["beta"] == pytest.approx(beta, rel=1e-3)
 
 
 def test_gain_at_the_ends_of_the_swing():
     levels = [1.0] + LEVELS
-    record, edges, _ = staircase(levels, gain=3000.0)
-    result = hold_figures(record, edges, levels)
+    record, holds, _ = staircase(levels, gain=3000.0)
+    result = hold_figures(record, holds, levels)
     assert result["gain_low"] == pytest.approx(3000.0, rel=0.01)
     assert result["gain_high"] == pytest.approx(3000.0, rel=0.01)
 
 
 def test_hold_figures_refuse_a_short_record():
-    record, edges, _ = staircase(LEVELS)
+    record, holds, _ = staircase(LEVELS)
     with pytest.raises(MeasurementError):
-        hold_figures(record, edges + [edges[-1] + 100e-9], LEVELS + [0.5])
+        hold_figures(record, holds + [(holds[-1][0] + 100e-9, holds[-1][1] + 100e-9)], LEVELS + [0.5])
     with pytest.raises(MeasurementError):
-        hold_figures(record, edges[:-1], LEVELS)
+        hold_figures(record, holds[:-1], LEVELS)
+
+
+def test_hold_windows_follow_the_clock():
+    record, holds, _ = staircase(LEVELS[:3])
+    found = hold_windows(record["time"], record["clk"], 0.6)
+    assert found == pytest.approx(holds, abs=0.01e-9)
+
+
+def test_a_45_ns_hold_ends_before_its_own_rising_edge():
+    record, holds, _ = staircase(LEVELS, hold=45e-9)
+    found = hold_windows(record["time"], record["clk"], 0.6)
+    assert [end - edge for edge, end in found] == pytest.approx([44e-9] * len(LEVELS), abs=0.01e-9)
+    result = hold_figures(record, found, LEVELS)
+    assert result["held_err"] == pytest.approx(1 / 1601, rel=0.02)
+
+    # a fixed 49 ns falls in the reset that follows
+    late = [(edge, edge + 49e-9) for edge, _ in found]
+    with pytest.raises(MeasurementError):
+        hold_figures(record, late, LEVELS)
+
+
+def test_an_unfinished_hold_is_left_out():
+    record, holds, _ = staircase(LEVELS[:4])
+    cut = record["time"] <= holds[-1][0] + 20e-9
+    found = hold_windows(record["time"][cut], record["clk"][cut], 0.6)
+    assert found == pytest.approx(holds[:-1], abs=0.01e-9)
+
+
+def test_an_inverted_clock_gives_other_windows():
+    record, holds, _ = staircase(LEVELS[:3])
+    found = hold_windows(record["time"], 1.2 - record["clk"], 0.6)
+    assert [end - edge for edge, end in found] == pytest.approx([49e-9] * (len(found)), abs=0.01e-9)
+    assert found[0][0] == pytest.approx(holds[0][0] + 50e-9, abs=0.01e-9)
+
+
+def test_a_flat_clock_has_no_hold():
+    record, _, _ = staircase(LEVELS[:3])
+    assert hold_windows(record["time"], np.full_like(record["time"], 1.2), 0.6) == []
 
 
 # gain of a DC transfer
@@ -200,8 +249,8 @@ def test_chord_gain_refuses_a_transfer_that_misses_the_levels():
 def test_offset_is_the_mean_held_error_of_distinct_levels():
     # a symmetric staircase cancels the gain error, and the repeated lead-in level counts once
     levels = [1.0] + LEVELS
-    record, edges, _ = staircase(levels, charge=lambda level: 0.3e-3)
-    result = hold_figures(record, edges, levels)
+    record, holds, _ = staircase(levels, charge=lambda level: 0.3e-3)
+    result = hold_figures(record, holds, levels)
     assert result["offset"] == pytest.approx(0.3e-3 / (1 + 1 / 1600), rel=1e-3)
 
 
@@ -218,34 +267,34 @@ def flipping(holds):
     time = np.arange(0, period * len(holds) + period, 0.05e-9)
     p2 = np.zeros_like(time)
     x = np.zeros_like(time)
-    edges = []
+    windows = []
     for index, (delay, swing, slope) in enumerate(holds):
         edge = index * period + 50e-9
-        edges.append(edge)
+        windows.append((edge, edge + 49e-9))
         start = edge + delay
         window = (time >= edge) & (time < edge + 50e-9)
         p2[window] = np.clip((time[window] - start) * 3.3e9, 0.0, 3.3)
         closed = time[window] >= start + 0.5e-9
         left = np.maximum(abs(swing) - slope * (time[window] - start - 0.5e-9), 0.0)
         x[window] = np.where(closed, np.sign(swing) * left, 0.0)
-    return {"time": time, "p2": p2, "x": x}, edges
+    return {"time": time, "p2": p2, "x": x}, windows
 
 
 def test_flip_delay_and_slewing_of_a_known_hold():
-    record, edges = flipping([(2.0e-9, 1.5, 0.2e9)])
-    result = hold_timing(record, edges, 1.65, 0.3)
+    record, windows = flipping([(2.0e-9, 1.5, 0.2e9)])
+    result = hold_timing(record, windows, 1.65, 0.3)
     assert result["p2_delay"] == pytest.approx(2.5e-9, abs=0.02e-9)
     assert result["slewing"] == pytest.approx(6.0e-9, abs=0.05e-9)
 
 
 def test_slewing_counts_either_sign_of_the_summing_nodes():
-    record, edges = flipping([(2.0e-9, -1.5, 0.2e9)])
-    assert hold_timing(record, edges, 1.65, 0.3)["slewing"] == pytest.approx(6.0e-9, abs=0.05e-9)
+    record, windows = flipping([(2.0e-9, -1.5, 0.2e9)])
+    assert hold_timing(record, windows, 1.65, 0.3)["slewing"] == pytest.approx(6.0e-9, abs=0.05e-9)
 
 
 def test_a_small_step_does_not_slew():
-    record, edges = flipping([(2.0e-9, 0.2, 0.2e9)])
-    assert hold_timing(record, edges, 1.65, 0.3)["slewing"] == 0.0
+    record, windows = flipping([(2.0e-9, 0.2, 0.2e9)])
+    assert hold_timing(record, windows, 1.65, 0.3)["slewing"] == 0.0
 
 
 @pytest.mark.parametrize("holds", [
@@ -253,20 +302,52 @@ def test_a_small_step_does_not_slew():
     [(4.0e-9, 0.9, 0.2e9), (2.0e-9, 1.5, 0.2e9)],
 ])
 def test_timing_picks_the_worst_hold_in_either_order(holds):
-    record, edges = flipping(holds)
-    result = hold_timing(record, edges, 1.65, 0.3)
+    record, windows = flipping(holds)
+    result = hold_timing(record, windows, 1.65, 0.3)
     assert result["p2_delay"] == pytest.approx(4.5e-9, abs=0.02e-9)
     assert result["slewing"] == pytest.approx(6.0e-9, abs=0.05e-9)
 
 
 def test_a_falling_flip_phase_is_no_closing_edge():
-    record, edges = flipping([(2.0e-9, 1.5, 0.2e9)])
+    record, windows = flipping([(2.0e-9, 1.5, 0.2e9)])
     record["p2"] = 3.3 - record["p2"]
     with pytest.raises(MeasurementError):
-        hold_timing(record, edges, 1.65, 0.3)
+        hold_timing(record, windows, 1.65, 0.3)
 
 
 def test_a_hold_that_never_leaves_slewing_fails():
-    record, edges = flipping([(2.0e-9, 1.5, 0.01e9)])
+    record, windows = flipping([(2.0e-9, 1.5, 0.01e9)])
     with pytest.raises(MeasurementError):
-        hold_timing(record, edges, 1.65, 0.3)
+        hold_timing(record, windows, 1.65, 0.3)
+
+
+# device stress
+
+def stress_record():
+    time = np.linspace(0, 100e-9, 201)
+    ramp = time / 100e-9
+    return {"time": time, "d": 1.0 + ramp, "g": 5.0 * ramp, "s": np.full_like(time, 1.0), "b": np.zeros_like(time)}
+
+
+def test_stress_of_a_known_device():
+    stress = device_stress(stress_record(), {"m1": ("d", "g", "s", "b")})["m1"]
+    assert stress["vgs"] == pytest.approx(4.0)
+    assert stress["vgd"] == pytest.approx(3.0)
+    assert stress["vds"] == pytest.approx(1.0)
+    assert stress["vgb"] == pytest.approx(5.0)
+    assert stress["junction"] == pytest.approx(2.0)
+
+
+def test_stress_takes_ground_and_swapped_terminals():
+    record = stress_record()
+    stress = device_stress(record, {"m1": ("s", "g", "d", "0")})["m1"]
+    assert stress["vgs"] == pytest.approx(3.0)
+    assert stress["vgd"] == pytest.approx(4.0)
+    assert stress["junction"] == pytest.approx(2.0)
+
+
+def test_stress_of_a_missing_node_fails():
+    with pytest.raises(MeasurementError):
+        device_stress(stress_record(), {"m1": ("d", "g", "absent", "b")})
+    with pytest.raises(MeasurementError):
+        device_stress(stress_record(), {})
