@@ -18,10 +18,13 @@ die() {
 for tool in make yosys openroad klayout python3 iverilog vvp; do
   command -v "$tool" >/dev/null 2>&1 || die "$tool not found"
 done
-libs=$FLOW_HOME/platforms/$platform/lib
+
+# Check the kit's own Liberty, which signs off the timing in place of the flow's copies
+[ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT is not set"
+libs=$PDK_ROOT/$platform/libs.ref/sg13g2_stdcell/lib
 slow_lib=$libs/sg13g2_stdcell_slow_1p08V_125C.lib
 fast_lib=$libs/sg13g2_stdcell_fast_1p32V_m40C.lib
-[ -f "$slow_lib" ] && [ -f "$fast_lib" ] || die "corner Liberty missing under $libs"
+[ -s "$slow_lib" ] && [ -s "$fast_lib" ] || die "corner Liberty missing under $libs"
 
 # Run the flow on two threads
 rm -rf "$work"
@@ -56,24 +59,20 @@ for bench in cal_sar_tb cal_sar_reset_tb; do
   grep -q -E "^(failures|reset_unknowns) = 0$" "$work/${bench}_gate.log" || die "routed netlist fails $bench"
 done
 
-# Time the final database at each corner with its own Liberty
+# Time the final database at each corner with the kit's Liberty
 for corner in slow fast; do
   lib=$slow_lib
   [ "$corner" = fast ] && lib=$fast_lib
-  echo "time the $corner corner (report in build/flow/sta_$corner.rpt)"
+  echo "time the $corner corner (log in build/flow/sta_$corner.log, paths in build/flow/sta_$corner.rpt)"
   STA_ODB=$results/6_final.odb STA_SPEF=$results/6_final.spef STA_LIBERTY=$lib \
   STA_SDC=$root/flow/cal_sar.sdc STA_REPORT=$work/sta_$corner.rpt \
     openroad -no_init -no_splash -exit -threads 2 "$root/flow/sta.tcl" > "$work/sta_$corner.log" 2>&1 \
     || die "timing at $corner failed, see build/flow/sta_$corner.log"
   [ -s "$work/sta_$corner.rpt" ] || die "no timing report at $corner"
-  setup=$(sed -n 's/^worst setup \(-\{0,1\}[0-9.]*\)$/\1/p' "$work/sta_$corner.log")
-  hold=$(sed -n 's/^worst hold \(-\{0,1\}[0-9.]*\)$/\1/p' "$work/sta_$corner.log")
-  [ -n "$setup" ] && [ -n "$hold" ] || die "no slack at $corner"
-  echo "  setup $setup ns, hold $hold ns"
-  worst=$(python3 -c "print(f'{min($setup, $hold):.3f}')")
-  eval "slack_$corner=$worst"
 done
 
+# Read the slack, limit violations and unconstrained pins of both corners
+echo "read the timing logs"
+python3 "$root/flow/read_timing.py" --sdc "$root/flow/cal_sar.sdc" \
+  slow="$work/sta_slow.log" fast="$work/sta_fast.log" || die "timing logs do not pass their reader"
 echo "route_violations = $route_violations"
-echo "slack_slow_ns = $slack_slow"
-echo "slack_fast_ns = $slack_fast"
