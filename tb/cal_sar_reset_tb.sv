@@ -58,11 +58,11 @@ module cal_sar_reset_tb;
   initial begin
     $display("cal_sar reset test, rst_n low from time zero");
 
-    // Hold reset and skip only the first edge
+    // Hold reset and sample from the first edge on
     for (int n = 1; n <= RESET_EDGES; n++) begin
       @(posedge clk);
       #1;
-      if (n > 1) sample("in reset");
+      sample("in reset");
       step_cmp(n);
     end
 

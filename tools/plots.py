@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import bench  # noqa: E402
-from model.measure import HOLD_COLUMNS, crossings, hold_figures, read_wrdata, spectrum, value_at  # noqa: E402
+from model.measure import HOLD_COLUMNS, hold_figures, hold_windows, read_wrdata, spectrum, value_at  # noqa: E402
 from model.sh_model import held_samples  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "jewelholdfront" / "spec"
@@ -25,8 +25,8 @@ def staircase():
     folder = RUN / "hold" / "typical"
     record = read_wrdata(folder / "hold.dat", HOLD_COLUMNS)
     time = record["time"]
-    edges = [edge for edge in crossings(time, record["clk"], 0.6, falling=True) if edge + 49e-9 <= time[-1]]
-    result = hold_figures(record, edges, [value_at(time, record["vin"], edge) for edge in edges])
+    holds = hold_windows(time, record["clk"], 0.6)
+    result = hold_figures(record, holds, [value_at(time, record["vin"], edge) for edge, _ in holds])
     rows = sorted(result["rows"], key=lambda row: row["level"])
     figure, axis = plt.subplots(figsize=(5, 3.2))
     axis.plot([row["level"] for row in rows], [row["held_err"] * 1e3 for row in rows], "o-", label="held error")
