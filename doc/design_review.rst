@@ -98,7 +98,8 @@ Review of the first landing
 ---------------------------
 
 The landed design was read again against the specification, with its clean-clone CI run. These
-rows keep the findings that concern the model, its transient and the documents.
+rows keep the findings that concern the model, its transient, the benches, the layout, the flow
+and the documents.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +148,48 @@ rows keep the findings that concern the model, its transient and the documents.
        .ci/run runs .ci/setup first.
      - README and datasheet against build/signoff/*/report.json of the clean run; the CI time in
        the design notes.
+   * - The nets between blocks carried no wire load, so beta, the hold noise and the phase gaps
+       were computed with no routing capacitance.
+     - high
+     - A floorplan places every block, with the drawn sampler and drivers at their layout's size,
+       and cells/sh_top.sp gives each net between blocks a cparasitic of its half-perimeter length
+       at 0.097 fF/um (the kit's Metal2). benches/hold_loop.sp is written again from it.
+     - Every row of the CI run, which simulates the loads; doc/floorplan.md with the load of each
+       net, held to cells/sh_top.sp by ``tools/floorplan.py --check`` in ``make unit``.
+   * - ron_max could never pass, because boot_drv had no layout and the row was judged on its
+       schematic. Its window started at 1.03 V instead of 1.15 V.
+     - medium
+     - boot_drv and boot_drv_dummy (the dummy's driver, with the smaller capacitor) are drawn from
+       the kit's PCells with their ties and have an analog configuration each, with one row on the
+       gate drive. The ron window runs from the instant where the ramp reaches 1.15 V to the one
+       where it reaches 2.15 V.
+     - signoff runs of the sampler, boot_drv and boot_drv_dummy configurations (DRC, LVS and the
+       rows on extraction); every row of signoff/jewelholdfront.toml on the extracted cells.
+   * - Phase margin was judged only with the output at rest, while the cascodes have the least
+       headroom at a full-scale hold.
+     - medium
+     - The stability bench holds the output at 0, +1 V and -1 V differential in turn, checks the
+       operating point at each and reports the worst of the three.
+     - stability.pm_deg, cm_pm_deg and cm_pm_sample_deg at every corner, with the three levels
+       printed beside them.
+   * - P2 delay and the OTA gain at the ends of the swing were printed but judged nowhere, and no
+       bench showed the voltage across the bootstrapped devices.
+     - medium
+     - Project rows hold p2_delay_ns to 4.5 ns and a_low_db and a_high_db to 70 dB. The hold bench
+       records the terminals of the main switches, the dummies and every driver device and prints
+       the largest VGS, VGD, VDS, VGB and junction voltage of each, and a project row holds VGS,
+       VGD and VDS to 3.6 V. The hold measurement ends each hold 1 ns before the next rising clock
+       edge of its own record.
+     - p2_delay, ota_gain_low, ota_gain_high and switch_stress in signoff/jewelholdfront.toml; the
+       stress and hold-window tests of tests/test_measure.py (a 45 ns hold among them).
+       switch_stress is unmet at fast_hot (3.691 V in the clean CI run) and listed in
+       signoff/pending, with the three attempts in the design notes.
+   * - The flow passed timing that it never checked. The slew, capacitance and fanout violators and
+       check_setup went to a report that nothing read, and an unconstrained design printed an
+       infinite slack that passed.
+     - medium
+     - The flow prints the three violation counts and the unconstrained endpoints as figures held
+       at zero, fails a slack that is not finite or exceeds the clock period, and times with the
+       kit's own Liberty.
+     - The flow rows; tests/test_flow.py on the timing logs in tests/cases/; the planted fault that
+       renames a port in a copy of the constraints.

@@ -21,29 +21,37 @@ doc/datasheet.md.
 
 ## Results
 
-Worst value over the four corners, from the clean-clone CI run of 2026-12-24 (its report is
-build/signoff/jewelholdfront/report.json). Every block is simulated from its schematic with
-estimated wire loads, except the sampler, which is extracted from its drawn layout. SFDR and SNR
-come from the model, fed by block simulations at each corner, for a 2 Vpp input at 2047/4096 of
-the clock (4.998 MHz). The noise in the SNR is an estimate from .noise, and the SNR includes 2 ps
-rms of clock jitter.
+Worst value over the four corners, from the clean-clone CI run of 2026-12-24 (its reports are
+build/signoff/*/report.json). The sampler and its six bootstrap drivers are extracted from their
+drawn layouts. Every other block is simulated from its schematic, and the nets between blocks
+carry the wire loads of the floorplan (doc/floorplan.md). SFDR and SNR come from the model, fed
+by block simulations at each corner, for a 2 Vpp input at 2047/4096 of the clock (4.998 MHz). The
+noise in the SNR is an estimate from .noise, and the SNR includes 2 ps rms of clock jitter.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
 | Held error, full-range staircase | 1.95 mV | 0.71 mV at fast_hot | schematic |
-| Settling error 40 ns after the hold edge, 2 V steps | 1 mV | 0.0019 mV at slow_cold | schematic |
-| Input-dependent pedestal | 0.5 mV | 0.095 mV at fast_hot | schematic |
-| Offset after calibration, 8 mismatch seeds a corner | +-1.5 mV | -0.827 mV at fast_hot, seed 3 | schematic |
+| Settling error 40 ns after the hold edge, 2 V steps | 1 mV | 0.0021 mV at slow_cold | schematic |
+| Input-dependent pedestal | 0.5 mV | 0.092 mV at fast_hot | schematic |
+| Offset after calibration, 8 mismatch seeds a corner | +-1.5 mV | 0.390 mV at slow_hot, seed 6 | schematic |
 | First valid sample after reset release | 5 us | 3.876 us at slow_hot | schematic |
-| SFDR | 66 dB | 102.8 dB at slow_hot | model |
+| SFDR | 66 dB | 102.6 dB at slow_hot | model |
 | SNR | 68 dB | 69.9 dB at fast_hot | model with .noise estimate |
-| Power at typical, 3.3 V, 10 MS/s | 8 mW | 3.84 mW | schematic |
-| OTA phase margin in hold | 55 deg | 72.7 deg at fast_hot | schematic |
-| CMFB phase margin in hold | 45 deg | 87.0 deg at slow_hot | schematic |
-| CMFB phase margin while sampling, next stage disconnected | 45 deg | 85.1 deg at slow_hot | schematic |
-| Model HD3 against the 64-sample transient at 31/64 of the clock | 3 dB | 5.03 dB at slow_hot, unmet; 0.04 to 2.27 dB elsewhere | model and schematic |
+| Power at typical, 3.3 V, 10 MS/s | 8 mW | 3.85 mW | schematic |
+| Input switch on-resistance, 1.15 to 2.15 V | 200 ohm | 129.4 ohm at slow_hot | extracted sampler and drivers |
+| OTA phase margin in hold, held at 0 and +-1 V | 55 deg | 72.7 deg at fast_hot | schematic |
+| CMFB phase margin in hold, held at 0 and +-1 V | 45 deg | 87.1 deg at slow_hot | schematic |
+| CMFB phase margin while sampling, next stage disconnected | 45 deg | 85.7 deg at slow_hot | schematic |
+| P2 delay after the hold edge (project row) | 4.5 ns | 3.33 ns at slow_hot | schematic |
+| OTA gain at the ends of the swing (project row) | 70 dB | 74.0 dB at slow_hot | schematic |
+| Largest VGS, VGD or VDS of the input switches and drivers (project row) | 3.6 V | 3.69 V at fast_hot, unmet | schematic |
+| Gate drive at the end of tracking, main and dummy drivers | 2.4 V | 2.54 V and 2.44 V at slow_hot | extracted drivers |
+| Model HD3 against the 64-sample transient at 31/64 of the clock | 3 dB | 4.75 dB at slow_hot, unmet; 0.64 to 3.00 dB elsewhere | model and schematic |
 | Calibration logic bench failures, reset unknowns | 0 | 0 | RTL |
-| Calibration logic flow: violations, slack slow and fast | 0, 0 ns, 0 ns | 0, 0.564 ns, 0.207 ns | OpenROAD |
+| Calibration logic flow: route violations, slack slow and fast | 0, 0 ns, 0 ns | 0, 0.540 ns, 0.198 ns | OpenROAD, kit Liberty |
+| Calibration logic flow: slew, capacitance and fanout violations, unconstrained endpoints | 0 | 0 | OpenROAD, kit Liberty |
+
+The two unmet rows are listed in signoff/pending with their analysis.
 
 ## Getting started
 
@@ -55,7 +63,7 @@ make test
 ```
 
 `make` installs the Debian packages that the scripts use (.ci/setup, through sudo unless you are
-root), builds the co-simulation library of the calibration logic and the sampler's GDS, and runs
+root), builds the co-simulation library of the calibration logic and the GDS of the drawn blocks, and runs
 the main job: the whole circuit with its calibration logic from a supply ramp at the typical
 corner. It prints the time from the reset release to the first valid sample and the offset of
 that sample after calibration.
@@ -81,16 +89,20 @@ KLayout, Magic, netgen), the IHP SG13G2 PDK under `$PDK_ROOT` and the OpenROAD f
 
 The project needs `signoff`, the sign-off tool of the machine image. It runs the project's
 benches at the corners of signoff/jewelholdfront.limits.toml, draws the mismatch samples, checks
-the drawn sampler (DRC, LVS, extraction) and plants the faults of each configuration. Only its
+the drawn sampler and drivers (DRC, LVS, extraction) and plants the faults of each configuration. Only its
 last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in
 signoff/pending with its reason, and it is not a release.
 
 | Configuration | Kind | Contents |
 |---|---|---|
 | signoff/jewelholdfront.toml | models | every row of the specification: hold, stability, start-up, model, logic and flow benches, and the project's own rows |
-| signoff/sampler.toml | analog | the drawn sampler with its on-resistance row |
+| signoff/sampler.toml | analog | the drawn sampler, driven by the drawn drivers, with its on-resistance row |
+| signoff/boot_drv.toml | analog | the drawn bootstrap driver of a main switch, with its gate-drive row |
+| signoff/boot_drv_dummy.toml | analog | the drawn bootstrap driver of a dummy switch, with its gate-drive row |
 
 tools/records.toml adds the bench and rows of the two recorded runs to the models configuration.
+The flow times the routed logic with the Liberty of the kit under `$PDK_ROOT` (revision 0.1.4),
+not the flow platform's older copy (0.1.3).
 It is no sign-off configuration, and CI does not run it.
 
 signoff/jewelholdfront.limits.toml is an unchanged copy of the locked limits and is never edited.
@@ -109,12 +121,12 @@ signoff sim signoff/jewelholdfront.toml hold --corner typical --out build/sim
 | benches/ | the ngspice decks of the sign-off benches, their measurement scripts, the next stage, and block benches in benches/blocks/ |
 | rtl/, tb/ | the calibration sequencer, its co-simulation wrapper, its self-checking bench and reset test |
 | model/ | the error and noise model, its decks and its command bench |
-| layout/ | sampler.py, which draws the sampler from the kit's parametric cells |
+| layout/ | sampler.py and boot_drv.py, which draw the sampler and the two bootstrap drivers from the kit's parametric cells |
 | flow/ | the stock OpenROAD flow configuration of the sequencer and its run script |
-| tools/ | the writer of benches/hold_loop.sp, the block-bench sweep, the plot scripts, and the configuration and writer of the recorded runs |
+| tools/ | the writer of benches/hold_loop.sp, the floorplan and its wire loads, the block-bench sweep, the plot scripts, and the configuration and writer of the recorded runs |
 | signoff/ | the locked limits copy, the configurations and the pending list |
-| doc/ | datasheet, design review, design notes, the records of the recorded runs and of the HD3 attempts (doc/attempts/), and plots |
-| tests/ | unit tests, planted faults (tests/faults/) and test inputs (tests/cases/, tests/fixtures/) |
+| doc/ | datasheet, design review, design notes, floorplan, the records of the recorded runs and of the HD3 attempts (doc/attempts/), and plots |
+| tests/ | unit tests, planted faults (tests/faults/), the co-simulation build (tests/cosim/) and the timing logs that the flow's reader is tested on (tests/cases/) |
 
 Python scripts use the system Python 3 with NumPy. The layout script runs under `$PYTHON_EXE`,
 which has the KLayout module.

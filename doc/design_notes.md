@@ -82,6 +82,37 @@ that made them, and all of them come from schematic simulations unless they say 
   at -76 dBc, because its first sample still carried 4.7 mV of start-up settling. The record now
   starts at 750 ns.
 
+- **No wire load between blocks.** The top level joined its blocks with bare wires, so beta,
+  the hold noise and the phase gaps saw no routing capacitance. Every net between blocks now has
+  a cparasitic sized from the floorplan, 2.3 to 27.7 fF (doc/floorplan.md gives the load of each
+  net). The summing nodes carry 8.1 fF each beside the 1 pF of Cs. In the clean CI runs before
+  and after, the worst SNR stayed at 69.9 dB (fast_hot).
+- **The dummy's driver short of gate drive at the slow corners.** With an 11.5 um capacitor,
+  boot_drv_dummy gave 2.37 V of drive at slow_hot on extraction (2.39 V on its schematic)
+  against the 2.4 V of its row, because the driver's own gates load the capacitor as much as in
+  the main driver while the capacitor is half as large. A 12.5 um capacitor gives 2.44 V
+  (signoff run of signoff/boot_drv_dummy.toml) and brings the dummy's drive closer to the main
+  switch's.
+- **Voltage across the driver devices over 3.6 V at fast_hot.** The first stress run of the hold
+  bench (fast_hot, schematic) read 3.955 V. In hold, xmcharge, xmrelease and xmtop of every
+  driver see TOP at AVDD and GATE at ground, exactly the 3.6 V of the row, and the phase edges
+  push both beyond the rails for 50 to 100 ps: TOP rises and GATE dips when P1 rises, P1B
+  overshoots AVDD and BOTTOM undershoots ground. The P1 and P1B drivers of clkgen gave 50 to
+  100 ps edges into 200 fF.
+  - Attempt 1: P1 and P1B drivers cut to about a third, for 300 ps edges. 3.701 V on the
+    schematic, 3.688 V with the extracted drivers (fast_hot, `signoff sim ... hold`), with the
+    pedestal and P2 delay unchanged (0.093 mV, 2.15 ns). Kept. The clean CI run reads 3.691 V.
+  - Attempt 2: the drivers halved once more. 3.675 V, but the pedestal doubled to 0.194 mV.
+    Not kept.
+  - Attempt 3: only the edges that start tracking slowed (P1 pull-up 1.5 um, P1B pull-down
+    0.8 um), so that the hold edges and the pedestal stay as in attempt 1. 3.709 V with the
+    extracted drivers (fast_hot, `signoff sim ... hold` on a copy), because the weaker P1B
+    pull-down lets the drivers' gates kick P1B above AVDD, and xmground's VGS became the worst.
+    Not kept.
+
+  What is left is 50 to 90 mV of edge overshoot on a steady voltage that equals the limit. The
+  row stays open in signoff/pending.
+
 ## Amplifier core
 
 - **58 dB of gain in the first cut.** The sinks sat in triode because VBCN came out at 1.2 V.
@@ -127,6 +158,14 @@ that made them, and all of them come from schematic simulations unless they say 
   that includes the sources.
 - **Older Icarus refused `break` and array assignment patterns.** Both were removed, and the
   benches run on Icarus 12 and 13.
+
+- **The timer crashed on the fanout count.** `sta::max_fanout_violation_count` ended openroad
+  with signal 11 when no fanout check had run before it in the session. sta.tcl counts the
+  violations after `report_check_types`, which runs that check first.
+- **A renamed port that check_setup did not count.** With `cmp` renamed in the constraints,
+  check_setup listed no unconstrained endpoint and only reported an input port without an input
+  delay. flow/read_timing.py counts those ports, unclocked register pins and unconstrained
+  endpoints together, once per name, so the planted fault is caught.
 
 ## Layout
 
@@ -179,9 +218,11 @@ that made them, and all of them come from schematic simulations unless they say 
   tracked with the switch held on shows a harmonic there only while it settles, which decays to
   under 1 uV. It comes from the sampling sequence itself, where each sampling phase starts from
   the previous held value, and the model has no block simulation of it yet. hd3_agree stays open
-  in signoff/pending with its best figure. In the clean CI run of 2026-12-24 it is met at typical,
-  slow_cold and fast_hot (0.04 to 2.27 dB) and missed at slow_hot (5.03 dB), see
-  doc/attempts/hd3_agree_6.md.
+  in signoff/pending with its best figure. In the clean CI run of 2026-12-24 before the drivers
+  were drawn it was met at typical, slow_cold and fast_hot (0.04 to 2.27 dB) and missed at
+  slow_hot (5.03 dB), see doc/attempts/hd3_agree_6.md. With the drawn drivers and the wire loads
+  between blocks, the later clean CI run reads 0.64, 3.00, 4.75 and 0.75 dB at typical,
+  slow_cold, slow_hot and fast_hot, so slow_cold now sits on the limit.
 
 ## CPU time
 
@@ -202,14 +243,17 @@ its runs by a quarter (154 s against 212 s at slow_hot, with the same calibrated
 0.6 uV), and all 36 runs completed. The coherent transient grew by a fifth when its record moved
 to 2.8 us.
 
-`.ci/run` on a clean clone with an empty HOME took 2845 s (47 minutes) and ended SIGNOFF OPEN for
-both configurations. It ran on 7 of the 8 cores, because the reference run of `make
-hd3-tolerance` held the eighth until three minutes before the end. The spec check took 43 of
-those minutes and the planted faults 4. The locked rows put the 36 start-up runs first in the
-queue, so the four model benches start only after about 22 minutes, and the slowest of them
-(slow_cold, whose coherent transient alone takes 19 minutes of CPU) ends the spec check. The
-30-minute aim is not met. The measured runs above add up to about 200 minutes of CPU, and the hold,
-stability, flow, fault and sampler runs to roughly 50 more, against the 240 that 8 cores give in
+`.ci/run` on a clean clone with an empty HOME took 2845 s (47 minutes) on the revision before
+the drivers were drawn, and 3069 s (51 minutes) on this one, which ended SIGNOFF OPEN for the
+models configuration and SIGNOFF PASS for the sampler and the two drivers. In the later run the
+spec check took 2792 s and the four planted faults 255 s, the renamed-port fault of the flow
+adding one flow run. A second clean-clone run, on a later commit that changed only documents and
+the reasons in signoff/pending, took 3249 s and gave the same figures in spec/values.csv. The stability bench now runs its transient and its four AC analyses three
+times, once for each held level, which costs about 2 minutes of CPU a corner. The locked rows put
+the 36 start-up runs first in the queue, so the four model benches start only after about 22
+minutes, and the slowest of them (slow_cold, whose coherent transient alone takes 19 minutes of
+CPU) ends the spec check. The 30-minute aim is not met. The measured runs above add up to about 200 minutes of CPU, and the hold,
+stability, flow, fault, sampler and driver runs to roughly 60 more, against the 240 that 8 cores give in
 30 minutes with no idle core. The only runs that large are the start-up seeds and the coherent
 transients, whose rows, seeds and record length the specification and the floor require. The SFDR margin row,
 which the drain-bootstrap fault reruns, now reads a model bench without the coherent transient,
