@@ -183,7 +183,7 @@ and the documents.
      - p2_delay, ota_gain_low, ota_gain_high and switch_stress in signoff/jewelholdfront.toml; the
        stress and hold-window tests of tests/test_measure.py (a 45 ns hold among them).
        switch_stress is unmet at fast_hot (3.691 V in the clean CI run) and listed in
-       signoff/pending, with the three attempts in the design notes.
+       signoff/pending, with the five attempts in the design notes.
    * - The flow passed timing that it never checked. The slew, capacitance and fanout violators and
        check_setup went to a report that nothing read, and an unconstrained design printed an
        infinite slack that passed.

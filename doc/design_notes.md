@@ -109,9 +109,24 @@ that made them, and all of them come from schematic simulations unless they say 
     extracted drivers (fast_hot, `signoff sim ... hold` on a copy), because the weaker P1B
     pull-down lets the drivers' gates kick P1B above AVDD, and xmground's VGS became the worst.
     Not kept.
+  - Attempt 4: the dummies' drivers took their discharge phase from P1 through a 0.5 x 8 um
+    rhigh resistor in clkgen, so that each dummy turns on (P1B rising) before its xmoff and
+    xmground let go. Their worst fell below the main drivers' (gdp dipped 37 mV instead of
+    60 mV), but the row read 3.689 V (fast_hot, `signoff sim ... hold` on a worktree with the
+    extracted drivers): P1B still rose to 3.687 V, and TOP of the main drivers rose 30 mV while
+    GATE dipped 52 mV at the start of tracking. Not kept.
+  - Attempt 5: attempt 4 with the P1B pre-driver's pull-up cut from 18 um to 4 um, to slow the
+    edge of p1b_in that kicks P1B through its driver's gate-drain overlap (a saved run showed
+    p1b_in rising 2 V in 55 ps while P1B rose 87 mV). P1B rose to 3.700 V instead (3.705 V
+    without the resistor), and with P1B falling later the main drivers still read 3.680 V:
+    xmstart dumps SWITCH's charge, about 36 fC, into BOTTOM while xmground holds it through
+    some kilohms, BOTTOM rises 68 mV and the capacitor lifts TOP to 3.645 V over a GATE at
+    ground. Not kept.
 
   What is left is 50 to 90 mV of edge overshoot on a steady voltage that equals the limit. The
-  row stays open in signoff/pending.
+  charge that SWITCH dumps into BOTTOM lifts TOP whichever phase leads, so a mend has to change
+  the driver itself (a smaller xmtop for less SWITCH charge, or a stronger xmground), which
+  means redrawing both driver cells. The row stays open in signoff/pending.
 
 ## Amplifier core
 
