@@ -25,10 +25,10 @@ build: setup build/logic/cal_sar_cosim.so build/gds/sampler.gds build/gds/boot_d
 build/logic/cal_sar_cosim.so: rtl/cal_sar.sv rtl/cal_sar_cosim.sv tests/cosim/build_cosim.sh
 	tests/cosim/build_cosim.sh
 
-build/gds/sampler.gds: layout/sampler.py
+build/gds/sampler.gds: layout/sampler.py layout/kit.py
 	$(PYTHON_EXE) layout/sampler.py $@
 
-build/gds/boot_drv.gds build/gds/boot_drv_dummy.gds: layout/boot_drv.py
+build/gds/boot_drv.gds build/gds/boot_drv_dummy.gds: layout/boot_drv.py layout/kit.py
 	$(PYTHON_EXE) layout/boot_drv.py $@
 
 # unit tests, generated files and logic benches, then every configuration whole

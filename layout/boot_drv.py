@@ -1,25 +1,17 @@
 """Bootstrap gate driver layout"""
 
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+from kit import box, label, place
 
 ROOT = Path(__file__).resolve().parent.parent
 
 # Side of the bootstrap capacitor of each cell, in um
 CELLS = {"boot_drv": 16.3, "boot_drv_dummy": 12.5}
 
-LAYERS = {
-    "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-}
-LABEL_TYPE = 25
 
 # NMOS row: N1 (four 2 um fingers), xmfollow, xmbottom (two 2 um fingers), tops aligned
 N_TOP = 3.8
@@ -49,22 +41,6 @@ X_RELEASE_GATE = P_RELEASE + 0.14
 TRACKS = {"PHB": P_BOTTOM - 3.4, "PH": P_BOTTOM - 2.8, "AVDD": P_BOTTOM - 2.2,
           "SWITCH": P_BOTTOM - 1.6, "GATE": P_BOTTOM - 1.0}
 TOP_VIA = (2.4, P_BOTTOM + 3.1)
-
-
-def box(cell, layer, x1, y1, x2, y2):
-    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
-
-
-def place(cell, name, x, y, **params):
-    """Instantiate one kit PCell at (x, y)."""
-    layout = cell.layout()
-    variant = layout.create_cell(name, "SG13_dev", params)
-
-    # Stop on a PCell that failed, because KLayout only logs the error and places an empty cell
-    if variant is None or variant.bbox().empty():
-        raise SystemExit(f"boot_drv.py: the kit's PCell {name} gave no layout for {params}")
-    cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, y)))
-    return variant
 
 
 def via(cell, x, y, bottom="Metal1", top="Metal2", rows=1):
@@ -226,11 +202,6 @@ def capacitor(cell, side):
     place(cell, "cmim", x, y, w=f"{side}u", l=f"{side}u")
     box(cell, "Metal5", MIM_RIGHT, N_TOP - 0.8, n_strip(3) + 0.3, N_TOP - 0.2)
     box(cell, "TopMetal1", MIM_RIGHT - 1.0, TOP_VIA[1] - 0.82, TOP_VIA[0] + 0.82, TOP_VIA[1] + 0.82)
-
-
-def label(cell, text, layer, x, y):
-    number = LAYERS[layer][0]
-    cell.shapes(cell.layout().layer(number, LABEL_TYPE)).insert(db.DText(text, db.DTrans(x, y)))
 
 
 def draw(output):

@@ -1,23 +1,15 @@
 """Sampler layout"""
 
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+from kit import box, label, place
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/sampler.gds"
 
-LAYERS = {
-    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Metal5": (67, 0), "TopMetal1": (126, 0), "ThickGateOx": (44, 0),
-}
-LABEL_TYPE = 25
 
 # Device pitch of the PCells, in um
 FINGER = 0.83          # gate pitch of nmosHV at l = 0.45 um
@@ -41,22 +33,6 @@ PORTS = {
     "A": ("Metal5", -1.8, -0.5),
     "X": ("TopMetal1", MIM_ORIGIN[0] + MIM_SIDE / 2, MIM_ORIGIN[1] - 2.0),
 }
-
-
-def box(cell, layer, x1, y1, x2, y2):
-    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
-
-
-def place(cell, name, x, y, **params):
-    """Instantiate one kit PCell at (x, y)."""
-    layout = cell.layout()
-    variant = layout.create_cell(name, "SG13_dev", params)
-
-    # Stop on a PCell that failed, because KLayout only logs the error and places an empty cell
-    if variant is None or variant.bbox().empty():
-        raise SystemExit(f"sampler.py: the kit's PCell {name} gave no layout for {params}")
-    cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, y)))
-    return variant
 
 
 def strip(index):
@@ -120,11 +96,6 @@ def capacitor(half):
     box(half, "Metal5", x + MIM_SIDE, -0.75, strip(6), -0.25)
     centre = x + MIM_SIDE / 2
     box(half, "TopMetal1", centre - 1.0, y - 2.4, centre + 1.0, y + 0.5)
-
-
-def label(cell, text, layer, x, y):
-    number = LAYERS[layer][0]
-    cell.shapes(cell.layout().layer(number, LABEL_TYPE)).insert(db.DText(text, db.DTrans(x, y)))
 
 
 def main():

@@ -1,0 +1,39 @@
+"""Kit set-up and drawing primitives"""
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# Map drawing layers and labels to GDS layers and datatypes
+LAYERS = {
+    "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+}
+LABEL_TYPE = 25
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+
+
+def place(cell, name, x, y, **params):
+    """Instantiate one kit PCell at (x, y)."""
+    layout = cell.layout()
+    variant = layout.create_cell(name, "SG13_dev", params)
+
+    # Stop on a PCell that failed, because KLayout only logs the error and places an empty cell
+    if variant is None or variant.bbox().empty():
+        raise SystemExit(f"{Path(sys.argv[0]).name}: the kit's PCell {name} gave no layout for {params}")
+    cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, y)))
+    return variant
+
+
+def label(cell, text, layer, x, y):
+    number = LAYERS[layer][0]
+    cell.shapes(cell.layout().layer(number, LABEL_TYPE)).insert(db.DText(text, db.DTrans(x, y)))
