@@ -21,7 +21,7 @@ doc/datasheet.md.
 
 ## Results
 
-Worst value over the four corners, from the clean-clone CI run of 2026-12-24 (its reports are
+Worst value over the four corners, from the clean-clone CI run of 2026-12-25 (its reports are
 build/signoff/*/report.json). The sampler and its six bootstrap drivers are extracted from their
 drawn layouts. Every other block is simulated from its schematic, and the nets between blocks
 carry the wire loads of the floorplan (doc/floorplan.md). SFDR and SNR come from the model, fed
@@ -121,7 +121,7 @@ signoff sim signoff/jewelholdfront.toml hold --corner typical --out build/sim
 | benches/ | the ngspice decks of the sign-off benches, their measurement scripts, the next stage, and block benches in benches/blocks/ |
 | rtl/, tb/ | the calibration sequencer, its co-simulation wrapper, its self-checking bench and reset test |
 | model/ | the error and noise model, its decks and its command bench |
-| layout/ | sampler.py and boot_drv.py, which draw the sampler and the two bootstrap drivers from the kit's parametric cells |
+| layout/ | sampler.py and boot_drv.py, which draw the sampler and the two bootstrap drivers from the kit's parametric cells, and kit.py, which they share |
 | flow/ | the stock OpenROAD flow configuration of the sequencer and its run script |
 | tools/ | the writer of benches/hold_loop.sp, the floorplan and its wire loads, the block-bench sweep, the plot scripts, and the configuration and writer of the recorded runs |
 | signoff/ | the locked limits copy, the configurations and the pending list |

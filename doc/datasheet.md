@@ -51,7 +51,7 @@ DAC is switched while calibrating and removed afterwards, which centres the resi
 ## Characteristics
 
 Worst value over the four corners of the sign-off (typical; ss, 3.0 V, -40 C; ss, 3.0 V,
-85 C; ff, 3.6 V, 85 C), from the clean-clone CI run of 2026-12-24 (CI in the last column), with the sampler
+85 C; ff, 3.6 V, 85 C), from the clean-clone CI run of 2026-12-25 (CI in the last column), with the sampler
 and its drivers extracted from their layouts and every other block simulated from its schematic. SFDR and SNR come from
 the model, fed by block simulations at each corner, for a 2 Vpp input at 2047/4096 of the clock
 (4.998 MHz). The noise in the SNR is an estimate from .noise, because ngspice has no periodic

@@ -260,10 +260,14 @@ to 2.8 us.
 
 `.ci/run` on a clean clone with an empty HOME took 2845 s (47 minutes) on the revision before
 the drivers were drawn, and 3069 s (51 minutes) on this one, which ended SIGNOFF OPEN for the
-models configuration and SIGNOFF PASS for the sampler and the two drivers. In the later run the
-spec check took 2792 s and the four planted faults 255 s, the renamed-port fault of the flow
-adding one flow run. A second clean-clone run, on a later commit that changed only documents and
-the reasons in signoff/pending, took 3249 s and gave the same figures in spec/values.csv. The stability bench now runs its transient and its four AC analyses three
+models configuration and SIGNOFF PASS for the sampler and the two drivers. In that run the spec
+check took 2792 s and the four planted faults 255 s, the renamed-port fault of the flow adding one
+flow run. A second clean-clone run, on a later commit that changed only documents and the reasons
+in signoff/pending, took 3249 s and gave the same figures in spec/values.csv. The run of
+2026-12-25, after the layout scripts came to share their kit set-up (the same GDS geometry), took
+2738 s (46 minutes), with 2470 s for the spec check and 248 s for the faults, and gave the
+figures of the README and the datasheet again. Other jobs shared the machine during the runs of
+2026-12-24 and none during this one. The stability bench now runs its transient and its four AC analyses three
 times, once for each held level, which costs about 2 minutes of CPU a corner. The locked rows put
 the 36 start-up runs first in the queue, so the four model benches start only after about 22
 minutes, and the slowest of them (slow_cold, whose coherent transient alone takes 19 minutes of
