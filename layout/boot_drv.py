@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kit import box, label, place
+from kit import box, label, place, tap_ring
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -182,20 +182,6 @@ def tracks(cell):
         track(cell, name, min(points), right)
 
 
-def ring(cell):
-    """Four ptap1 sides around the NMOS row, with Metal1 over the corners."""
-    x1, y1, x2, y2 = RING
-
-    # Leave a gap at the corners, because abutted ptap1 cells put their contacts 0.16 um apart (Cnt.b is 0.18 um)
-    gap = 0.4
-    place(cell, "ptap1", x1, y1, w=f"{x2 - x1:.3f}u", l=f"{RING_WIDTH}u")
-    place(cell, "ptap1", x1, y2 - RING_WIDTH, w=f"{x2 - x1:.3f}u", l=f"{RING_WIDTH}u")
-    side = y2 - y1 - 2 * (RING_WIDTH + gap)
-    for x in (x1, x2 - RING_WIDTH):
-        place(cell, "ptap1", x, y1 + RING_WIDTH + gap, w=f"{RING_WIDTH}u", l=f"{side:.3f}u")
-        box(cell, "Metal1", x + 0.08, y1 + 0.03, x + RING_WIDTH - 0.08, y2 - 0.03)
-
-
 def capacitor(cell, side):
     """Cb left of the devices, BOTTOM on its Metal5 plate, TOP on its TopMetal1 plate."""
     x, y = MIM_RIGHT - side, RING[1] + 0.6
@@ -217,7 +203,7 @@ def draw(output):
     nmos_row(top)
     pmos_row(top)
     tracks(top)
-    ring(top)
+    tap_ring(top, RING, RING_WIDTH)
     capacitor(top, CELLS[name])
 
     # Label the ports, GATE and REF on Metal2 at the bottom edge

@@ -37,3 +37,17 @@ def place(cell, name, x, y, **params):
 def label(cell, text, layer, x, y):
     number = LAYERS[layer][0]
     cell.shapes(cell.layout().layer(number, LABEL_TYPE)).insert(db.DText(text, db.DTrans(x, y)))
+
+
+def tap_ring(cell, outline, width):
+    """Four ptap1 sides inside outline (x1, y1, x2, y2), with Metal1 over the corners."""
+    x1, y1, x2, y2 = outline
+
+    # Leave a gap at the corners, because abutted ptap1 cells put their contacts 0.16 um apart (Cnt.b is 0.18 um)
+    gap = 0.4
+    place(cell, "ptap1", x1, y1, w=f"{x2 - x1:.3f}u", l=f"{width}u")
+    place(cell, "ptap1", x1, y2 - width, w=f"{x2 - x1:.3f}u", l=f"{width}u")
+    side = y2 - y1 - 2 * (width + gap)
+    for x in (x1, x2 - width):
+        place(cell, "ptap1", x, y1 + width + gap, w=f"{width}u", l=f"{side:.3f}u")
+        box(cell, "Metal1", x + 0.08, y1 + 0.03, x + width - 0.08, y2 - 0.03)

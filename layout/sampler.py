@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kit import box, label, place
+from kit import box, label, place, tap_ring
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/sampler.gds"
@@ -75,20 +75,6 @@ def switches(half):
     box(half, "Metal2", PORTS["IN"][1] - 0.145, 5.7, PORTS["IN"][1] + 0.145, 7.9)
 
 
-def ring(half):
-    """Four ptap1 sides around the switches, with Metal1 over the corners."""
-    x1, y1, x2, y2 = RING
-
-    # Leave a gap at the corners, because abutted ptap1 cells put their contacts 0.16 um apart (Cnt.b is 0.18 um)
-    gap = 0.4
-    place(half, "ptap1", x1, y1, w=f"{x2 - x1:.3f}u", l=f"{RING_WIDTH}u")
-    place(half, "ptap1", x1, y2 - RING_WIDTH, w=f"{x2 - x1:.3f}u", l=f"{RING_WIDTH}u")
-    side = y2 - y1 - 2 * (RING_WIDTH + gap)
-    for x in (x1, x2 - RING_WIDTH):
-        place(half, "ptap1", x, y1 + RING_WIDTH + gap, w=f"{RING_WIDTH}u", l=f"{side:.3f}u")
-        box(half, "Metal1", x + 0.08, y1 + 0.03, x + RING_WIDTH - 0.08, y2 - 0.03)
-
-
 def capacitor(half):
     """Cs to the left of the switches, MINUS joined to AP on Metal5, PLUS led down to X on TopMetal1."""
     x, y = MIM_ORIGIN
@@ -107,7 +93,7 @@ def main():
     # Draw the P half
     print("sampler.py: drawing the P half from the kit's PCells")
     switches(half)
-    ring(half)
+    tap_ring(half, RING, RING_WIDTH)
     capacitor(half)
 
     # Place P left of the axis and its mirror image as N
