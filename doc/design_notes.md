@@ -266,8 +266,9 @@ flow run. A second clean-clone run, on a later commit that changed only document
 in signoff/pending, took 3249 s and gave the same figures in spec/values.csv. The run of
 2026-12-25, after the layout scripts came to share their kit set-up (the same GDS geometry), took
 2738 s (46 minutes), with 2470 s for the spec check and 248 s for the faults, and gave the
-figures of the README and the datasheet again. Other jobs shared the machine during the runs of
-2026-12-24 and none during this one. The stability bench now runs its transient and its four AC analyses three
+figures of the README and the datasheet again. A second run that day, after the tap ring came to
+be shared as well, took 2761 s (2504 s spec check, 239 s faults) and wrote the same spec/values.csv.
+Other jobs shared the machine during the runs of 2026-12-24 and none during those of 2026-12-25. The stability bench now runs its transient and its four AC analyses three
 times, once for each held level, which costs about 2 minutes of CPU a corner. The locked rows put
 the 36 start-up runs first in the queue, so the four model benches start only after about 22
 minutes, and the slowest of them (slow_cold, whose coherent transient alone takes 19 minutes of
