@@ -50,12 +50,19 @@ xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp sh_top
 
 .csparam vddl={vddl}
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-4 klu
+.tran 0.5n 4430n 0 2n
 .control
 save clk rst_n valid latch_clk outp outn xdut.vcm trim5 trim4 trim3 trim2 trim1 trim0
-* Steps are held to 0.5 ns. With 2 ns, the supply ramp stopped some mismatch seeds with
-* 'timestep too small' (see the design notes).
-tran 0.5n 4430n 0 0.5n
+
+* Ramp the supplies at reltol 1e-4, then calibrate at 5e-3. A looser tolerance in the ramp
+* stopped some mismatch seeds with 'timestep too small' (see the design notes). The options
+* take effect on resume only for a run of the deck's own .tran.
+stop when time > 320n
+run
+option reltol=5e-3
+delete all
+resume
 
 * release to the first valid sample
 meas tran release when v(rst_n)=0.6 rise=1
