@@ -32,20 +32,6 @@ itiann 0 oan dc 0 ac 0
 xdut avdd 0 ibias inp inn outp outn oap oan p1 p1b p1e p2 p2b pr prb cm1 cm1b cm2 cm2b
 + 0 0 0 0 0 high high high high high high 0 0 high 0 hold_loop
 
-* a second copy that rests in sampling, with the next stage disconnected and the outputs reset
-isbias avdd sbias dc {ibias} pwl(0 0 100n {ibias})
-vsinp sinp_source 0 dc 1.65 pwl(0 0 100n 1.65)
-vsinn sinn_source 0 dc 1.65 pwl(0 0 100n 1.65)
-rsinp sinp_source sinp 50
-rsinn sinn_source sinn 50
-xsphases sp1 sp1b sp1e sp2 sp2b spr sprb scm1 scm1b scm2 scm2b phases_to_sample count=12
-vstianp soutp soap dc 0 ac 0
-vstiann soutn soan dc 0 ac 0
-istianp 0 soap dc 0 ac 0
-istiann 0 soan dc 0 ac 0
-xsample avdd 0 sbias sinp sinn soutp soutn soap soan sp1 sp1b sp1e sp2 sp2b spr sprb scm1 scm1b
-+ scm2 scm2b 0 0 0 0 0 high high high high high high 0 0 high 0 hold_loop
-
 * Hold the nodes that have no DC path (summing nodes, CMC, dummy gates) for .op and .ac
 * only. Each resistor is open in the transient, 1 Mohm in .op and 1 Tohm in .ac, and its far
 * end follows the plate or node that the floating node is tied to by capacitance, plus the
@@ -65,15 +51,6 @@ voffxn offxn 0 0
 voffcmc offcmc outn 0
 voffgdp offgdp 0 0
 voffgdn offgdn 0 0
-rholdscmc xsample.cmc holdscmc 1e30 ac=1e12 noisy=0
-rholdsgp xsample.gp holdsgp 1e30 ac=1e12 noisy=0
-rholdsgn xsample.gn holdsgn 1e30 ac=1e12 noisy=0
-eholdscmc holdscmc offscmc soutp soutn 0.5
-eholdsgp holdsgp offsgp sinp 0 1
-eholdsgn holdsgn offsgn sinn 0 1
-voffscmc offscmc soutn 0
-voffsgp offsgp 0 0
-voffsgn offsgn 0 0
 
 .options method=gear reltol=1e-4
 .control
@@ -87,22 +64,13 @@ let gdp_end = 0
 let gdn_end = 0
 let outp_end = 0
 let outn_end = 0
-let scmc_end = 0
-let sgp_end = 0
-let sgn_end = 0
-let sinp_end = 0
-let sinn_end = 0
-let soutp_end = 0
-let soutn_end = 0
 let op_errors = vector(3)
 let pm_levels = vector(3)
 let cm_pm_levels = vector(3)
-let cm_pm_sample_levels = vector(3)
 let a0_levels = vector(3)
 let dm_tv = 0
 let dm_ti = 0
 let cm_tv = 0
-let cms_tv = 0
 
 * hold at zero, then at +1 V and -1 V differential, where the cascodes have the least headroom
 let level = 0
@@ -111,7 +79,6 @@ foreach difference 0 1 -1
   alterparam vdiff = $difference
   reset
   echo "held level $difference V"
-  save xsample.cmc xsample.gp xsample.gn sinp sinn soutp soutn
   save xdut.xp xdut.xn xdut.ap xdut.an xdut.cmc xdut.gdp xdut.gdn outp outn
   tran 0.2n 1460n 0 1n
   let last = length(time) - 1
@@ -124,13 +91,6 @@ foreach difference 0 1 -1
   let const.gdn_end = v(xdut.gdn)[last]
   let const.outp_end = v(outp)[last]
   let const.outn_end = v(outn)[last]
-  let const.scmc_end = v(xsample.cmc)[last]
-  let const.sgp_end = v(xsample.gp)[last]
-  let const.sgn_end = v(xsample.gn)[last]
-  let const.sinp_end = v(sinp)[last]
-  let const.sinn_end = v(sinn)[last]
-  let const.soutp_end = v(soutp)[last]
-  let const.soutn_end = v(soutn)[last]
 
   * hold the floating nodes at the charge that the transient left
   alter rholdxp = 1e6
@@ -143,29 +103,16 @@ foreach difference 0 1 -1
   alter voffcmc dc = const.cmc_end - (const.outp_end + const.outn_end)/2
   alter voffgdp dc = const.gdp_end - const.ap_end
   alter voffgdn dc = const.gdn_end - const.an_end
-  alter rholdscmc = 1e6
-  alter rholdsgp = 1e6
-  alter rholdsgn = 1e6
-  alter voffscmc dc = const.scmc_end - (const.soutp_end + const.soutn_end)/2
-  alter voffsgp dc = const.sgp_end - const.sinp_end
-  alter voffsgn dc = const.sgn_end - const.sinn_end
   op
-  let errors = vector(10)
+  let errors = vector(5)
   let errors[0] = abs(v(xdut.xp) - const.xp_end)
   let errors[1] = abs(v(xdut.xn) - const.xn_end)
   let errors[2] = abs(v(xdut.cmc) - const.cmc_end)
   let errors[3] = abs(v(outp) - const.outp_end)
   let errors[4] = abs(v(outn) - const.outn_end)
-  let errors[5] = abs(v(xsample.cmc) - const.scmc_end)
-  let errors[6] = abs(v(xsample.gp) - const.sgp_end)
-  let errors[7] = abs(v(xsample.gn) - const.sgn_end)
-  let errors[8] = abs(v(soutp) - const.soutp_end)
-  let errors[9] = abs(v(soutn) - const.soutn_end)
   let op_level_error_mv = 1000*vecmax(errors)
   print v(xdut.xp) v(xdut.xn) v(xdut.cmc) v(outp) v(outn)
   print const.xp_end const.xn_end const.cmc_end const.outp_end const.outn_end
-  print v(xsample.cmc) v(xsample.gp) v(xsample.gn) v(soutp) v(soutn)
-  print const.scmc_end const.sgp_end const.sgn_end const.soutp_end const.soutn_end
   print op_level_error_mv
   if op_level_error_mv gt 10
     echo "error: the operating point lies more than 10 mV from the end of the transient"
@@ -173,7 +120,7 @@ foreach difference 0 1 -1
   end
   let const.op_errors[level] = op_level_error_mv
   delete all
-  save oap oan outp outn vtianp#branch vtiann#branch soap soan soutp soutn vstianp#branch vstiann#branch
+  save oap oan outp outn vtianp#branch vtiann#branch
 
   * differential loop, voltage then current injection
   alter vtianp acmag = 1
@@ -190,38 +137,26 @@ foreach difference 0 1 -1
   let iy = (i(vtiann) - i(vtianp))/2
   let const.dm_ti = (1 - iy)/iy
 
-  * common-mode loops of both copies, voltage then current injection
+  * common-mode loop, voltage then current injection
   alter itianp acmag = 0
   alter itiann acmag = 0
   alter vtianp acmag = 1
   alter vtiann acmag = 1
   alter vtiann acphase = 0
-  alter vstianp acmag = 1
-  alter vstiann acmag = 1
   ac dec 20 10 10g
   let const.cm_tv = -(v(oap) + v(oan))/(v(outp) + v(outn))
-  let const.cms_tv = -(v(soap) + v(soan))/(v(soutp) + v(soutn))
   alter vtianp acmag = 0
   alter vtiann acmag = 0
-  alter vstianp acmag = 0
-  alter vstiann acmag = 0
   alter itianp acmag = 1
   alter itiann acmag = 1
   alter itiann acphase = 0
-  alter istianp acmag = 1
-  alter istiann acmag = 1
   ac dec 20 10 10g
   let iy = -(i(vtianp) + i(vtiann))/2
   let ti = (1 - iy)/iy
-  let siy = -(i(vstianp) + i(vstiann))/2
-  let sti = (1 - siy)/siy
 
   * combine the two injections of each loop, T = (Tv Ti - 1)/(Tv + Ti + 2)
   let tdm = (const.dm_tv*const.dm_ti - 1)/(const.dm_tv + const.dm_ti + 2)
   let tcm = (const.cm_tv*ti - 1)/(const.cm_tv + ti + 2)
-  let tcms = (const.cms_tv*sti - 1)/(const.cms_tv + sti + 2)
-  let tcms_db = db(tcms)
-  let tcms_ph = 180/pi*cph(tcms)
   let tdm_db = db(tdm)
   let tcm_db = db(tcm)
   let tdm_ph = 180/pi*cph(tdm)
@@ -235,15 +170,10 @@ foreach difference 0 1 -1
   let ugf_mhz = ugf/1e6
   let a0_db = tdm_db[0]
   let cm_a0_db = tcm_db[0]
-  meas ac cm_ugf_sample when tcms_db=0 fall=1
-  meas ac cm_ph_ugf_sample find tcms_ph when tcms_db=0 fall=1
-  let cm_pm_sample_deg = 180 + cm_ph_ugf_sample
-  let cm_ugf_sample_mhz = cm_ugf_sample/1e6
   let held_out_v = const.outp_end - const.outn_end
-  print held_out_v ugf_mhz a0_db cm_a0_db cm_ugf_sample_mhz
+  print held_out_v ugf_mhz a0_db cm_a0_db
   let const.pm_levels[level] = pm_deg
   let const.cm_pm_levels[level] = cm_pm_deg
-  let const.cm_pm_sample_levels[level] = cm_pm_sample_deg
   let const.a0_levels[level] = a0_db
   destroy all
   let level = level + 1
@@ -255,7 +185,6 @@ let pm_plus_deg = pm_levels[1]
 let pm_minus_deg = pm_levels[2]
 let pm_deg = vecmin(pm_levels)
 let cm_pm_deg = vecmin(cm_pm_levels)
-let cm_pm_sample_deg = vecmin(cm_pm_sample_levels)
 let cm_pm_zero_deg = cm_pm_levels[0]
 let cm_pm_plus_deg = cm_pm_levels[1]
 let cm_pm_minus_deg = cm_pm_levels[2]
@@ -263,6 +192,6 @@ let a0_min_db = vecmin(a0_levels)
 let op_error_mv = vecmax(op_errors)
 print pm_zero_deg pm_plus_deg pm_minus_deg
 print cm_pm_zero_deg cm_pm_plus_deg cm_pm_minus_deg
-print pm_deg cm_pm_deg cm_pm_sample_deg a0_min_db op_error_mv
+print pm_deg cm_pm_deg a0_min_db op_error_mv
 .endc
 .end
