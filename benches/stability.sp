@@ -52,6 +52,10 @@ voffcmc offcmc outn 0
 voffgdp offgdp 0 0
 voffgdn offgdn 0 0
 
+* Start each operating point at the held outputs. Without them, the one at -1 V at slow_hot
+* failed gmin and source stepping and landed with the OTA off (see the design notes).
+.nodeset v(outp)={vdd/2+vdiff/2} v(outn)={vdd/2-vdiff/2}
+
 .options method=gear reltol=1e-4
 .control
 * end-of-hold values live in the const plot, because every analysis opens a plot of its own

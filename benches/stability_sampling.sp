@@ -44,6 +44,9 @@ voffcmc offcmc outn 0
 voffgp offgp 0 0
 voffgn offgn 0 0
 
+* start the operating point at the reset outputs, as in the hold deck
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+
 .options method=gear reltol=1e-4
 .control
 * end-of-transient values live in the const plot, because every analysis opens a plot of its own
