@@ -62,9 +62,9 @@ noise analysis, and the SNR includes 2 ps rms of jitter on the sampling edge.
 | Held error of a full-range staircase | 1.95 mV | 0.63 mV | 0.71 mV | fast_hot | CI |
 | Settling error 40 ns after the hold edge, 2 V steps | 1 mV | 0.0010 mV | 0.0021 mV | slow_cold | CI |
 | Input-dependent pedestal | 0.5 mV | 0.035 mV | 0.092 mV | fast_hot | CI |
-| Offset after calibration, 8 mismatch seeds a corner | +-1.5 mV | 0.150 mV | 0.390 mV | slow_hot, seed 6 | CI |
+| Offset after calibration, 8 mismatch seeds a corner | +-1.5 mV | 0.150 mV | 0.389 mV | slow_hot, seed 6 | CI |
 | First valid sample after reset release | 5 us | 3.876 us | 3.876 us | slow_hot | CI |
-| SFDR, 2 Vpp at 4.998 MHz, model | 66 dB | 109.0 dB | 102.6 dB | slow_hot | CI |
+| SFDR, 2 Vpp at 4.998 MHz, model | 66 dB | 108.9 dB | 102.6 dB | slow_hot | CI |
 | SNR, same input, model with .noise estimate and 2 ps of jitter | 68 dB | 71.1 dB | 69.9 dB | fast_hot | CI |
 | Power at 3.3 V, 10 MS/s | 8 mW | 3.85 mW | | typical only | CI |
 | Input switch on-resistance, 1.15 to 2.15 V, extracted sampler and drivers | 200 ohm | 89.5 ohm | 129.4 ohm | slow_hot | CI, signoff/sampler.toml |
@@ -87,8 +87,10 @@ differential input falls below 0.3 V, the input at which its tail current is no 
 to one side. It exceeds the 5.5 ns that the plan set aside, but the settling error at 40 ns stays
 under 2.1 uV at every corner. The on-resistance row of the specification is judged in
 signoff/sampler.toml on the extracted sampler and drivers, from the instant where the input ramp
-reaches 1.15 V to the one where it reaches 2.15 V. The phase margins are the worst of three runs
-with the output held at 0, +1 V and -1 V differential, each with its own operating-point check.
+reaches 1.15 V to the one where it reaches 2.15 V. The phase margins in hold are the worst of
+three runs with the output held at 0, +1 V and -1 V differential, each with its own
+operating-point check. The margin while sampling comes from one run with the inputs at the
+common mode.
 
 ## Device stress
 
@@ -112,16 +114,16 @@ for the gate oxide.
 The model splits the third harmonic at 4.998 MHz into its mechanisms, each taken alone. No single
 one dominates. The switch's tracking is the largest at typical and fast_hot, the input's loading
 through the source at slow_cold, and the OTA's gain at slow_hot, which sets the worst SFDR. The
-mechanisms add nearly in phase, so the total lies 2.5 to 6.2 dB above the largest of them.
+mechanisms add nearly in phase, so the total lies 2.6 to 6.4 dB above the largest of them.
 
 | Mechanism, HD3 alone (dBc) | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | Input loading through the 50 ohm source, Rs Cin(vin) | -118.8 | -111.8 | -116.6 | -117.3 |
 | Switch tracking, Ron(vin) Cs(vin) | -114.0 | -112.9 | -118.1 | -111.2 |
 | OTA gain over the swing | -114.2 | -114.3 | -105.2 | -113.9 |
-| Charge error (pedestal) | -120.7 | -126.1 | -115.1 | -127.2 |
-| Settling left at the end of the hold | -124.8 | -120.6 | -127.3 | -120.8 |
-| All together, SFDR | 109.0 dB | 105.3 dB | 102.6 dB | 106.3 dB |
+| Charge error (pedestal) | -121.7 | -125.8 | -115.1 | -127.2 |
+| Settling left at the end of the hold | -124.8 | -120.5 | -127.3 | -120.8 |
+| All together, SFDR | 108.9 dB | 105.3 dB | 102.6 dB | 106.3 dB |
 
 The 64-sample coherent transient (31/64 of the clock) checks the model on transistors. Its record
 starts at 2.8 us, once the bias and the output common mode have settled, and its even bins, which
@@ -129,20 +131,21 @@ the mirror-image circuit leaves empty, give its numerical floor.
 
 | Corner | Model HD3 (dBc) | Transient HD3 (dBc) | Transient floor (dBc) | Difference (dB) |
 |---|---|---|---|---|
-| typical | -109.2 | -108.6 | -141.5 | 0.64 |
-| slow_cold | -105.6 | -102.5 | -139.3 | 3.00 |
+| typical | -109.1 | -108.5 | -140.6 | 0.64 |
+| slow_cold | -105.6 | -102.5 | -137.9 | 3.09 |
 | slow_hot | -102.7 | -97.9 | -130.3 | 4.75 |
 | fast_hot | -106.5 | -107.2 | -134.6 | 0.75 |
 
-The agreement is missed at slow_hot, and at slow_cold it lands on the 3 dB limit. There the
-transient carries a share that the model lacks, the summing nodes' own voltage when P1E opens,
-which grows steeply toward Nyquist (design notes, HD3 agreement). The row is printed as unmet in
-signoff/pending, with six recorded attempts in doc/attempts/. `make hd3-tolerance` ran the record
-at reltol 1e-5 and 1e-6 on 2026-12-24, on the revision before the drivers were drawn and the wire
-loads were added (doc/attempts/hd3_tolerance.md), and has not been run on this one. There, at
-typical, the record at the CI tolerance lay 0.6 dB from the 1e-6 reference, with an error of
--128.6 dBc at the third-harmonic bin. At slow_hot the 1e-6 run stopped, and the CI tolerance lay
-0.1 dB from 1e-5.
+The agreement is missed at slow_hot and, by 0.09 dB, at slow_cold. There the transient carries
+a share that the model lacks, the summing nodes' own voltage when P1E opens, which grows steeply
+toward Nyquist (design notes, HD3 agreement). The row is printed as unmet in signoff/pending, with
+six recorded attempts in doc/attempts/. At slow_cold the difference read 3.00 dB until the
+simulations there kept the sparse solver's pivot order (design notes, top level), which moved the
+transient's HD3 by 0.07 dB. `make hd3-tolerance` ran the record at reltol 1e-5 and 1e-6 on
+2026-12-24, on the revision before the drivers were drawn and the wire loads were added
+(doc/attempts/hd3_tolerance.md), and has not been run on this one. There, at typical, the record
+at the CI tolerance lay 0.6 dB from the 1e-6 reference, with an error of -128.6 dBc at the
+third-harmonic bin. At slow_hot the 1e-6 run stopped, and the CI tolerance lay 0.1 dB from 1e-5.
 
 SNR against clock jitter at 4.998 MHz, from the model in the CI run:
 
@@ -163,7 +166,7 @@ SNR row at every corner, and the 2 ps that model.snr_db assumes leaves 1.9 dB of
 |---|---|---|
 | Offset before calibration, nominal devices, trim at mid-code | -0.40 to -0.51 mV over the corners | CI, hold bench |
 | Offset before calibration, 8 mismatch seeds at typical | -2.025 to 6.318 mV | `make offsets` of 2026-12-24, doc/offset_before_calibration.md |
-| Offset after calibration, 32 mismatch runs and 4 nominal runs | -0.321 to 0.390 mV | CI |
+| Offset after calibration, 32 mismatch runs and 4 nominal runs | -0.321 to 0.389 mV | CI |
 | Uncalibrated fixed pedestal (mean of Vout - Vin - Vx/beta) | -0.016 to -0.024 mV over the corners | CI, hold bench |
 | Sampler area, drawn | 2,140 um2 | CI, `signoff run signoff/sampler.toml` |
 | Bootstrap driver area, drawn (four main, two dummy) | 520 um2 and 355 um2 | CI, signoff/boot_drv.toml and signoff/boot_drv_dummy.toml |

@@ -23,7 +23,8 @@ that made them, and all of them come from schematic simulations unless they say 
   filtered the tail bias between IBIAS and VBN, which carries no DC current, with the same
   resistance as an always-on NMOS (1/2 um, gate on AVDD). The benches also ramp the bias
   current with the supply, because with no current IBIAS and VBN touch only gates and a diode in
-  deep subthreshold. The KLU solver stalled the on-resistance deck too, so no deck selects it.
+  deep subthreshold. The KLU solver stalled the on-resistance deck too, which keeps the default
+  solver.
 - **Timestep too small after the bias fix.** The first CI run of that fix still stopped three
   transients: the coherent transient at fast_hot (reported at IBIAS, the first node of the deck
   that no source fixes), the start-up run of seed 2 at typical and, in the drain-bootstrap
@@ -52,8 +53,40 @@ that made them, and all of them come from schematic simulations unless they say 
     not the whole story. Rerunning only the ramp (to 1.3 us) of all 36 start-up runs: the bench
     as it was stopped those two, a clock held low through the ramp stopped four others,
     trapezoidal integration stopped one, and steps held to 0.5 ns stopped none. The start-up
-    bench now runs with steps of at most 0.5 ns, and all 36 whole start-up runs completed with
-    it.
+    bench then ran with steps of at most 0.5 ns, and all 36 whole start-up runs completed with
+    it. A tighter tolerance in the ramp alone later took the place of that limit (below).
+- **Start-up runs at reltol 5e-3 stopped in the ramp.** The 36 start-up runs took half of CI's
+  CPU time. At reltol 5e-3 with steps up to 2 ns, a start-up run at typical took 48,800 Newton
+  iterations instead of 94,700, and KLU cut its factor time from 15 s to 9 s. The first set of
+  36 runs with all three changes moved the calibrated offsets by at most 3.6 uV, but stopped
+  seed 2 at typical and seed 3 at fast_hot with "timestep too small" at 127 ns and 191 ns,
+  inside the supply ramp. Undoing any one of the three let both runs through, so the failure
+  again depends on the step sequence in the ramp. The bench now runs the ramp, to 320 ns, at
+  reltol 1e-4, at which the hold bench and the coherent transient ramp with the same 2 ns steps,
+  and resumes at 5e-3 (56,300 iterations at typical). All 36 runs completed so with a stop at
+  540 ns and again with one at 320 ns, and every offset lies within 2.1 uV of the runs at
+  reltol 1e-3.
+- **Six times the fill-in at slow_cold.** Every run at slow_cold took up to twice as long as at
+  the other corners, with the same number of iterations. The rusage of the start-up run there
+  showed 9,374 fill-in non-zeroes against 1,606 at typical, and 92 s of its 261 s in factoring
+  against 15 s. At -40 C a pivot of the zero-bias operating point falls below the default pivtol
+  of 1e-13, and the order that the sparse solver then chooses fills in badly. With pivtol=1e-18
+  in the configuration's spice options the fill-in is 1,650 at slow_cold, and in the
+  validation run of 2026-12-25 the hold run there took 155 s instead of 289 s and the coherent
+  transient 536 s instead of 1,025 s (each ngspice call timed, eight cores busy). The held levels
+  moved by at most 1 uV and the coherent transient's HD3 by 0.1 dB, but the model's pedestal
+  share at typical, which lies near 1 uV, moved by 1 dB (-120.7 to -121.7 dBc).
+- **KLU raised the coherent transient's floor.** KLU gave the same held levels as the sparse
+  solver and halved the runs at slow_cold as well, but in the coherent transient it raised the
+  even-bin floor from -141.5 to -126.0 dBc at typical (-139.3 to -124.4 dBc at slow_cold), which
+  at typical lies less than 20 dB under the third harmonic. Only the start-up bench, whose
+  figures are a trim code and a held offset, uses KLU.
+- **An operating point with the OTA off.** With the sampling copy moved out of the stability
+  bench into a deck of its own, the operating point at -1 V at slow_hot failed gmin and source
+  stepping, and the transient operating point left both outputs near 0 V and CMC at -0.48 V,
+  1.88 V from the end of the transient, which the bench's own check caught. The two-copy deck
+  had reached it through gmin stepping. Nodesets at the held output levels bring it within
+  0.19 mV of the transient, with the phase margins of the two-copy deck to 0.001 degree.
 - **`make plots` found no matplotlib.** The system Python has none, and .ci/setup did not install
   it. .ci/setup now installs python3-matplotlib.
 - **The tolerance record stopped with its run.** `make hd3-tolerance` stopped at the failed run at
@@ -237,44 +270,51 @@ that made them, and all of them come from schematic simulations unless they say 
   were drawn it was met at typical, slow_cold and fast_hot (0.04 to 2.27 dB) and missed at
   slow_hot (5.03 dB), see doc/attempts/hd3_agree_6.md. With the drawn drivers and the wire loads
   between blocks, the later clean CI run reads 0.64, 3.00, 4.75 and 0.75 dB at typical,
-  slow_cold, slow_hot and fast_hot, so slow_cold now sits on the limit.
+  slow_cold, slow_hot and fast_hot, so slow_cold sat on the limit. Since the slow_cold runs keep
+  the sparse solver's pivot order (top level, above), the transient's HD3 there lies 0.07 dB
+  higher and the difference reads 3.09 dB, so the row is missed at slow_cold too.
 
 ## CPU time
 
-The budget is 3 minutes for a whole-circuit transient of 5 us on one thread. The model bench
-prints the CPU time of each of its decks, and the table takes those of the clean-clone CI run of
-2026-12-24. The start-up figure is the `/usr/bin/time` of `signoff sim signoff/jewelholdfront.toml
-startup` on the same decks, all 36 runs, on the same day. Other runs shared the machine in both.
+A CI run gets 120 minutes, and a project machine may have only two cores, so `.ci/run` on a clean
+clone, pinned with `taskset -c 0,1`, must stay within 150 CPU-minutes (user plus system, from
+`/usr/bin/time -v`). Each landing records its figure here.
 
-| Run | Length | Tolerance, largest step | CPU time |
+| Revision | CPU time, user + system | Wall time on two cores | Verdict of the models configuration |
 |---|---|---|---|
-| startup, 36 runs | 4.43 us | reltol 1e-3, 0.5 ns | 115 min in all, about 3.2 min a run |
-| hold, in the model bench | 2.52 us | reltol 1e-4, 0.5 ns | 3.0 to 5.9 min |
-| model tran64 | 9.25 us | reltol 1e-4, 2 ns | 10.2 min (slow_hot) to 18.8 min (slow_cold) |
-| model, other five decks | | | 3.4 to 4.3 min a corner |
+| drawn drivers, wire loads between blocks | 203 min | 102 min | SIGNOFF OPEN |
 
-The start-up bench now ramps its supplies in 300 ns and releases reset 236 ns later, which cut
-its runs by a quarter (154 s against 212 s at slow_hot, with the same calibrated offset to
-0.6 uV), and all 36 runs completed. The coherent transient grew by a fifth when its record moved
-to 2.8 us.
+The table below splits the CPU time of ngspice by bench. Both columns come from `.ci/setup` and
+`make test` on a clean clone, with each ngspice call timed by `/usr/bin/time` (the revision before
+on five cores, the validation run of 2026-12-25 on eight, whose slow_hot stability run stopped at
+its operating-point check before the nodesets went in). Busy cores inflate CPU time, so the two
+columns add up to more than the pinned runs.
 
-`.ci/run` on a clean clone with an empty HOME took 2845 s (47 minutes) on the revision before
-the drivers were drawn, and 3069 s (51 minutes) on this one, which ended SIGNOFF OPEN for the
-models configuration and SIGNOFF PASS for the sampler and the two drivers. In that run the spec
-check took 2792 s and the four planted faults 255 s, the renamed-port fault of the flow adding one
-flow run. A second clean-clone run, on a later commit that changed only documents and the reasons
-in signoff/pending, took 3249 s and gave the same figures in spec/values.csv. The run of
-2026-12-25, after the layout scripts came to share their kit set-up (the same GDS geometry), took
-2738 s (46 minutes), with 2470 s for the spec check and 248 s for the faults, and gave the
-figures of the README and the datasheet again. A second run that day, after the tap ring came to
-be shared as well, took 2761 s (2504 s spec check, 239 s faults) and wrote the same spec/values.csv.
-Other jobs shared the machine during the runs of 2026-12-24 and none during those of 2026-12-25. The stability bench now runs its transient and its four AC analyses three
-times, once for each held level, which costs about 2 minutes of CPU a corner. The locked rows put
-the 36 start-up runs first in the queue, so the four model benches start only after about 22
-minutes, and the slowest of them (slow_cold, whose coherent transient alone takes 19 minutes of
-CPU) ends the spec check. The 30-minute aim is not met. The measured runs above add up to about 200 minutes of CPU, and the hold,
-stability, flow, fault, sampler and driver runs to roughly 60 more, against the 240 that 8 cores give in
-30 minutes with no idle core. The only runs that large are the start-up seeds and the coherent
-transients, whose rows, seeds and record length the specification and the floor require. The SFDR margin row,
-which the drain-bootstrap fault reruns, now reads a model bench without the coherent transient,
-so the faults take 4 minutes instead of one more transient.
+| Runs | Before | After |
+|---|---|---|
+| startup, 36 runs | 6758 s | 3042 s |
+| model, coherent transient, 4 corners | 2622 s | 2118 s |
+| model, hold run, 4 corners | 776 s | 622 s |
+| model, on-resistance, tracking, gain and noise decks, 4 corners | 733 s | 683 s |
+| hold, 4 corners | 729 s | 604 s |
+| stability and, after, stability_sampling, 4 corners each | 750 s | 384 s |
+| model_blocks at typical, for the SFDR margin row | 315 s | 338 s |
+| planted faults, drain bootstrap and flip gate | 476 s | 505 s |
+| sampler and driver configurations | 65 s | 52 s |
+| every ngspice call | 13234 s | 8353 s |
+
+Three changes make the difference. The start-up runs calibrate at reltol 5e-3 with steps up to
+2 ns and the KLU solver, after a supply ramp at reltol 1e-4, and take 56,300 Newton iterations at
+typical instead of 94,700. The runs at slow_cold keep the sparse solver's first pivot order, which
+roughly halves the hold runs and the coherent transient there. The stability bench holds one copy
+of the circuit instead of two, and the common-mode loop while sampling, whose input does not follow
+the held level, runs once in stability_sampling instead of three times. Top level and benches,
+above, gives the failures met on the way.
+
+The plan's budget is 3 minutes of CPU for a whole-circuit transient of 5 us on one thread. In the
+validation run a start-up run (4.43 us) took 1.4 minutes and a hold run (2.52 us) 2.5 minutes,
+while a coherent transient (9.25 us, recorded at tight tolerances) took 8.5 to 9.1 minutes and
+stays over it. The 36 start-up runs and the four coherent transients are still three fifths of
+the total. Their rows, seeds and record length are set by the specification and by the
+transient's floor, so further savings must come from cheaper steps rather than fewer runs. The
+validation run took 23 minutes on eight cores, within the specification's 30-minute aim.
