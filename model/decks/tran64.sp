@@ -15,16 +15,20 @@ vclock clock_source 0 pwl(0 0 10n 0 10.25n {0.25*vddl} 10.5n {0.5*vddl} 10.75n {
 rclock clock_source clock_driver 50
 xbufclk clk clock_driver bench_dvdd 0 sg13g2_buf_1
 
-* control pins held by kit buffers: normal mode, trim code 100000
-xbufcal cal_en 0 bench_dvdd 0 sg13g2_buf_1
-xbufpre pre_rst 0 bench_dvdd 0 sg13g2_buf_1
-xbuflatch latch_clk 0 bench_dvdd 0 sg13g2_buf_1
-xbuftrim0 trim0 0 bench_dvdd 0 sg13g2_buf_1
-xbuftrim1 trim1 0 bench_dvdd 0 sg13g2_buf_1
-xbuftrim2 trim2 0 bench_dvdd 0 sg13g2_buf_1
-xbuftrim3 trim3 0 bench_dvdd 0 sg13g2_buf_1
-xbuftrim4 trim4 0 bench_dvdd 0 sg13g2_buf_1
-xbuftrim5 trim5 bench_dvdd bench_dvdd 0 sg13g2_buf_1
+* control pins held through 1 kohm: normal mode, trim code 100000
+* Resistors hold these pins in place of kit buffers, because the pins never move and a buffer's
+* four transistors would cost time at every step.
+rcal cal_en 0 1k
+rpre pre_rst 0 1k
+rlatch latch_clk 0 1k
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 trim4 0 1k
+rtrim5 trim5 bench_dvdd 1k
+
+* comparator output into a logic input
 xloadcmp cmp_load cmp bench_dvdd 0 sg13g2_buf_1
 
 * 2 Vpp differential at 31/64 of the clock, 1.65 V common mode, through 50 ohm
