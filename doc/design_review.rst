@@ -74,10 +74,11 @@ second reading of the plan against the specification.
      - medium
      - The transient benches load the outputs through kit switches that close only in hold,
        after the reset opens, and keep their charge while CLK is high. The hold bench prints the
-       P2 delay and the slewing time of each hold. The stability bench adds a copy of the
-       circuit at rest in sampling, outputs reset and the next stage disconnected.
+       P2 delay and the slewing time of each hold. A second stability deck holds the circuit
+       at rest in sampling, outputs reset and the next stage disconnected.
      - hold.settle_err_mv, hold.slew_ns and hold.p2_delay_ns at every corner, and the project's
-       row cmfb_pm_sampling (stability.cm_pm_sample_deg, 45 degrees or more) at every corner.
+       row cmfb_pm_sampling (stability_sampling.cm_pm_sample_deg, 45 degrees or more) at every
+       corner.
 
 The wide-metal spacing rules and LU.b are judged by the kit's own DRC decks in the sign-off run,
 so the project writes no script that measures them again.
@@ -170,8 +171,8 @@ and the documents.
      - medium
      - The stability bench holds the output at 0, +1 V and -1 V differential in turn, checks the
        operating point at each and reports the worst of the three.
-     - stability.pm_deg, cm_pm_deg and cm_pm_sample_deg at every corner, with the three levels
-       printed beside them.
+     - stability.pm_deg and cm_pm_deg at every corner, with the three levels printed beside
+       them.
    * - P2 delay and the OTA gain at the ends of the swing were printed but judged nowhere, and no
        bench showed the voltage across the bootstrapped devices.
      - medium

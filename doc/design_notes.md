@@ -65,7 +65,9 @@ that made them, and all of them come from schematic simulations unless they say 
   reltol 1e-4, at which the hold bench and the coherent transient ramp with the same 2 ns steps,
   and resumes at 5e-3 (56,300 iterations at typical). All 36 runs completed so with a stop at
   540 ns and again with one at 320 ns, and every offset lies within 2.1 uV of the runs at
-  reltol 1e-3.
+  reltol 1e-3. The calibration has since gone to reltol 1e-2 (46,900 iterations at typical),
+  with which all 36 runs completed, found the same trim codes and put every offset within
+  4.6 uV of reltol 1e-3.
 - **Six times the fill-in at slow_cold.** Every run at slow_cold took up to twice as long as at
   the other corners, with the same number of iterations. The rusage of the start-up run there
   showed 9,374 fill-in non-zeroes against 1,606 at typical, and 92 s of its 261 s in factoring
