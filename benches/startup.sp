@@ -55,12 +55,12 @@ xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
 .control
 save clk rst_n valid latch_clk outp outn xdut.vcm trim5 trim4 trim3 trim2 trim1 trim0
 
-* Ramp the supplies at reltol 1e-4, then calibrate at 1e-2. A looser tolerance in the ramp
+* Ramp the supplies at reltol 1e-4, then calibrate at 5e-3. A looser tolerance in the ramp
 * stopped some mismatch seeds with 'timestep too small' (see the design notes). The options
 * take effect on resume only for a run of the deck's own .tran.
 stop when time > 320n
 run
-option reltol=1e-2
+option reltol=5e-3
 delete all
 resume
 
