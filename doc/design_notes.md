@@ -55,34 +55,39 @@ that made them, and all of them come from schematic simulations unless they say 
     trapezoidal integration stopped one, and steps held to 0.5 ns stopped none. The start-up
     bench then ran with steps of at most 0.5 ns, and all 36 whole start-up runs completed with
     it. A tighter tolerance in the ramp alone later took the place of that limit (below).
-- **Start-up runs at reltol 5e-3 stopped in the ramp.** The 36 start-up runs took half of CI's
-  CPU time. At reltol 5e-3 with steps up to 2 ns, a start-up run at typical took 48,800 Newton
-  iterations instead of 94,700, and KLU cut its factor time from 15 s to 9 s. The first set of
-  36 runs with all three changes moved the calibrated offsets by at most 3.6 uV, but stopped
-  seed 2 at typical and seed 3 at fast_hot with "timestep too small" at 127 ns and 191 ns,
-  inside the supply ramp. Undoing any one of the three let both runs through, so the failure
-  again depends on the step sequence in the ramp. The bench now runs the ramp, to 320 ns, at
-  reltol 1e-4, at which the hold bench and the coherent transient ramp with the same 2 ns steps,
-  and resumes at 5e-3 (56,300 iterations at typical). All 36 runs completed so with a stop at
-  540 ns and again with one at 320 ns, and every offset lies within 2.1 uV of the runs at
-  reltol 1e-3. The calibration has since gone to reltol 1e-2 (46,900 iterations at typical),
-  with which all 36 runs completed, found the same trim codes and put every offset within
-  4.6 uV of reltol 1e-3.
+- **Start-up runs at reltol 5e-3 stopped in the ramp.** The 36 start-up runs took half of CI's CPU
+  time. At reltol 5e-3 with steps up to 2 ns, a start-up run at typical took 48,800 Newton
+  iterations instead of 94,700, and KLU cut its factor time from 15 s to 9 s (copies of the
+  sign-off deck run by hand with `rusage all`). The first set of 36 runs with all three changes
+  moved the calibrated offsets by at most 3.6 uV, but stopped seed 2 at typical and seed 3 at
+  fast_hot with "timestep too small" at 127 ns and 191 ns, inside the supply ramp. Undoing any one
+  of the three let both runs through, so the failure again depends on the step sequence in the
+  ramp. The bench now runs the ramp, to 320 ns, at reltol 1e-4, at which the hold bench and the
+  coherent transient ramp with the same 2 ns steps, and resumes at 5e-3 (56,300 iterations at
+  typical). All 36 runs completed so with a stop at 540 ns and again with one at 320 ns, and every
+  offset lies within 2.1 uV of the runs at reltol 1e-3.
+- **A start-up run at reltol 1e-2 stopped in the calibration.** Calibrating at reltol 1e-2 took
+  46,900 iterations at typical instead of 56,300. Two sets of 36 runs completed, found the trim
+  codes of reltol 1e-3 and put every offset within 4.6 uV of them. A third set, with the supplies
+  ramped in 100 ns instead of 300 ns and the ramp at reltol 1e-4 to 120 ns, stopped seed 8 at
+  typical with "timestep too small" at node IBIAS at 3.91 us, deep in the calibration, while the
+  calibration at 5e-3 has completed in all 108 runs so far. The bench went back to 5e-3 and to
+  the 300 ns ramp.
 - **Six times the fill-in at slow_cold.** Every run at slow_cold took up to twice as long as at
-  the other corners, with the same number of iterations. The rusage of the start-up run there
-  showed 9,374 fill-in non-zeroes against 1,606 at typical, and 92 s of its 261 s in factoring
-  against 15 s. At -40 C a pivot of the zero-bias operating point falls below the default pivtol
-  of 1e-13, and the order that the sparse solver then chooses fills in badly. With pivtol=1e-18
-  in the configuration's spice options the fill-in is 1,650 at slow_cold, and in the
-  validation run of 2026-12-25 the hold run there took 155 s instead of 289 s and the coherent
-  transient 536 s instead of 1,025 s (each ngspice call timed, eight cores busy). The held levels
-  moved by at most 1 uV and the coherent transient's HD3 by 0.1 dB, but the model's pedestal
-  share at typical, which lies near 1 uV, moved by 1 dB (-120.7 to -121.7 dBc).
-- **KLU raised the coherent transient's floor.** KLU gave the same held levels as the sparse
-  solver and halved the runs at slow_cold as well, but in the coherent transient it raised the
-  even-bin floor from -141.5 to -126.0 dBc at typical (-139.3 to -124.4 dBc at slow_cold), which
-  at typical lies less than 20 dB under the third harmonic. Only the start-up bench, whose
-  figures are a trim code and a held offset, uses KLU.
+  the other corners, with the same number of iterations. The rusage of a start-up run there (its
+  sign-off deck run by hand) showed 9,374 fill-in non-zeroes against 1,606 at typical, and 92 s of
+  its 261 s in factoring against 15 s. At -40 C a pivot of the zero-bias operating point falls
+  below the default pivtol of 1e-13, and the order that the sparse solver then chooses fills in
+  badly. With pivtol=1e-18 in the configuration's spice options the fill-in is 1,650 at slow_cold,
+  and in the validation run of 2026-12-25 the hold run there took 155 s instead of 289 s and the
+  coherent transient 536 s instead of 1,025 s (each ngspice call timed, eight cores busy). The
+  held levels moved by at most 1 uV and the coherent transient's HD3 by 0.1 dB, but the model's
+  pedestal share at typical, which lies near 1 uV, moved by 1 dB (-120.7 to -121.7 dBc).
+- **KLU raised the coherent transient's floor.** In hand runs of the sign-off decks, KLU gave the
+  same held levels as the sparse solver and halved the runs at slow_cold as well, but in the
+  coherent transient it raised the even-bin floor from -141.5 to -126.0 dBc at typical (-139.3 to
+  -124.4 dBc at slow_cold), which at typical lies less than 20 dB under the third harmonic. Only
+  the start-up bench, whose figures are a trim code and a held offset, uses KLU.
 - **An operating point with the OTA off.** With the sampling copy moved out of the stability
   bench into a deck of its own, the operating point at -1 V at slow_hot failed gmin and source
   stepping, and the transient operating point left both outputs near 0 V and CMC at -0.48 V,
