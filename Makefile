@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build startup test unit signoff check crossings offsets hd3-tolerance plots clean
+.PHONY: all setup build startup test unit signoff check crossings offsets hd3-tolerance hd3-frequencies plots clean
 
 # the main job: start-up and calibration of the whole circuit at typical
 all: startup
@@ -71,6 +71,12 @@ offsets: build
 hd3-tolerance: build
 	signoff sim tools/records.toml tolerance --corner typical,slow_hot --out build/records/tolerance; \
 	status=$$?; $(PYTHON) tools/record.py tolerance build/records/tolerance && exit $$status
+
+# the model against the coherent transient at five input frequencies and every corner, outside CI,
+# about 50 minutes on 8 cores; records doc/attempts/hd3_frequencies.md
+hd3-frequencies: build
+	signoff sim tools/records.toml frequencies --corner typical,slow_cold,slow_hot,fast_hot --out build/records/frequencies; \
+	status=$$?; $(PYTHON) tools/record.py frequencies build/records/frequencies && exit $$status
 
 # datasheet plots from the last sign-off run, the floorplan and the drawn front end
 plots: build/gds/sampler.gds build/gds/boot_drv.gds build/gds/boot_drv_dummy.gds

@@ -58,9 +58,17 @@ save clk rst_n valid latch_clk outp outn xdut.vcm trim5 trim4 trim3 trim2 trim1 
 * Ramp the supplies at reltol 1e-4, then calibrate at 5e-3. A looser tolerance in the ramp
 * stopped some mismatch seeds with 'timestep too small' (see the design notes). The options
 * take effect on resume only for a run of the deck's own .tran.
+* With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 unless xtrtol is set.
+* The ramp and the calibration run at 5, with a third fewer steps and the trim codes of 1, and
+* the change to normal mode and the first valid sample at 1, where 7 stopped one seed.
+set xtrtol=5
 stop when time > 320n
 run
 option reltol=5e-3
+delete all
+stop when time > 4000n
+resume
+unset xtrtol
 delete all
 resume
 

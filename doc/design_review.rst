@@ -194,3 +194,47 @@ and the documents.
        kit's own Liberty.
      - The flow rows; tests/test_flow.py on the timing logs in tests/cases/; the planted fault that
        renames a port in a copy of the constraints.
+
+Review of the drawn drivers and the model's split
+-------------------------------------------------
+
+The landing that drew the bootstrap drivers and added the wire loads was read once more, with a
+front-end deck at slow_hot and a repeated clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The HD3 split read the summing nodes 0.6 ns before P1E opens, not the charge that the hold
+       keeps, and no block simulation measured the summing nodes' voltage at the sampling
+       instant, so the model missed it (4.9 dB at slow_hot, 3.2 dB at slow_cold).
+     - high
+     - The summing nodes stand k S dVcm apart when P1E opens, because the sampling current flows
+       through their switches into VCM, whose ripple follows the previous held output. The
+       model's hold run adds two isolated samples and a sine at 61/128 of the clock after its
+       staircase, the model bench fits k and a second-order VCM recursion driven by the input when
+       each phase starts and the previous held output, and the model adds -k S dVcm / beta as
+       its own mechanism.
+     - model.hd3_agree_db and hd3_sampling_dbc at every corner; the known-answer tests of the
+       term, the recursion and the fits in tests/test_model.py; doc/attempts/hd3_frequencies.md
+       from ``make hd3-frequencies`` at five input frequencies and every corner.
+   * - The stress row is missed by edge overshoot on a level that equals the limit by
+       construction.
+     - medium
+     - Open. The mend is in the drivers themselves (the charge that xmstart dumps into BOTTOM) and
+       needs both driver cells redrawn.
+     - hold.stress_max_v at every corner; switch_stress stays in signoff/pending.
+   * - CI barely landed on a 2-core machine: a clean-clone run pinned to 2 cores took 203
+       CPU-minutes and later 168, against a budget of 150.
+     - high
+     - Cheaper steps, never fewer rows, seeds or corners. The start-up runs take a trtol of 5
+       through the ramp and the calibration instead of the 1 that XSPICE devices impose, with
+       the trim codes of trtol 1 on all 36 runs, the runs at slow_cold keep the sparse solver's
+       pivot order, and the gain deck stops its bisections at 0.1 mV of common mode and 10 nV of
+       offset.
+     - The CPU time of a clean-clone ``.ci/run`` pinned to two cores, recorded in the design
+       notes with the wall time at each landing.

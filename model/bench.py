@@ -13,15 +13,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.measure import (HOLD_COLUMNS, MeasurementError, chord_gain, even_bin_floor_dbc,  # noqa: E402
-                           harmonic_dbc, hold_figures, hold_windows, read_wrdata, value_at)
-from model.sh_model import JITTER_S, MECHANISMS, SOURCE_OHM, Blocks, figures  # noqa: E402
+from model.measure import (HOLD_COLUMNS, MeasurementError, chord_gain, crossings,  # noqa: E402
+                           even_bin_floor_dbc, harmonic_dbc, hold_figures, hold_windows, read_wrdata, value_at)
+from model.sh_model import (JITTER_S, MECHANISMS, PHASE_LEAD_S, SOURCE_OHM, Blocks, figures,  # noqa: E402
+                            vcm_poles)
 
 DECKS = {
     "ron": ROOT / "model/decks/ron.sp",
     "gain": ROOT / "model/decks/gain.sp",
     "tracking": ROOT / "model/decks/tracking.sp",
-    "hold": ROOT / "benches/hold.sp",
+    "hold": ROOT / "model/decks/hold.sp",
     "noise_sampling": ROOT / "model/decks/noise_sampling.sp",
     "noise_hold": ROOT / "model/decks/noise_hold.sp",
     "tran64": ROOT / "model/decks/tran64.sp",
@@ -32,12 +33,31 @@ RECORD_OPTIONS = re.compile(r"^option\s+reltol=", re.I)
 LEAF_INCLUDE = re.compile(r"^\.include\s+cells/(?!sh_top\.sp)\S+\.sp\s*$", re.I)
 PROJECT_INCLUDE = re.compile(r"^\.include\s+((?:cells|benches)/\S+\.sp)\s*$", re.I)
 
-# The transient's HD3 must stand this far above the even-bin floor of its own record to count.
+# The coherent transient's input bin of 64, and its HD3 must stand this far above the even-bin
+# floor of its own record to count.
+SIGNAL_BIN = 31
 FLOOR_MARGIN_DB = 20.0
 
 # The gain deck and the held levels must agree on the OTA gain at both ends of the swing within
 # this, because 1 dB of gain error moves the gain's share of HD3 by 1 dB.
 GAIN_TOLERANCE_DB = 1.0
+
+# The model's hold run holds the staircase before this instant and the sampling sequence after it.
+STAIRCASE_END_S = 2.5e-6
+
+# The summing nodes are read this long before P1E falls through half of AVDD, once its switches
+# carry no more than the sampling current, and the slope and curvature of the input over this
+# half-width.
+FREEZE_LEAD_S = 0.3e-9
+SLOPE_HALF_WIDTH_S = 2e-9
+
+# The sampling sequence must hold this many periods, and its sine this many with a slope.
+SAMPLING_PERIODS = 24
+SLOPED_PERIODS = 12
+
+# Largest pole of the VCM recursion that the model accepts, and the largest slope counted as none
+VCM_POLE_MAX = 0.95
+FLAT_SLOPE = 1e5
 
 
 class SimulationError(Exception):
@@ -163,7 +183,7 @@ def held_levels(folder, env):
     """The hold staircase, with every figure of a repeated level averaged over its holds."""
     record = read_wrdata(folder / "hold.dat", HOLD_COLUMNS)
     time = record["time"]
-    holds = holds_in(time, record["clk"], env)
+    holds = [hold for hold in holds_in(time, record["clk"], env) if hold[0] < STAIRCASE_END_S]
     if len(holds) < 12:
         raise MeasurementError(f"the hold record holds {len(holds)} holds, the staircase needs 12 or more")
     result = hold_figures(record, holds, [value_at(time, record["vin"], edge) for edge, _ in holds])
@@ -202,6 +222,89 @@ def check_gain(hold, vid, vod):
     return found
 
 
+def sampling_periods(folder, env):
+    """Each hold of the sampling sequence, with the quantities of its sampling phase.
+
+    start is the differential input when the phase starts, previous the held output before it,
+    slope and curvature the input's first and second derivatives, and vcm and x the VCM and
+    summing-node voltages, all at the instant where the summing-node switches open.
+    """
+    record = read_wrdata(folder / "sampling.dat", ["clk", "vin", "out", "x", "p1e", "vcm"])
+    time = record["time"]
+    holds = holds_in(time, record["clk"], env)
+    opens = crossings(time, record["p1e"], 0.5, falling=True)
+    rows = []
+    for (before, previous_end), (edge, end) in zip(holds, holds[1:]):
+        if edge < STAIRCASE_END_S:
+            continue
+        after = opens[(opens > edge - 5e-9) & (opens < edge + 10e-9)]
+        if len(after) == 0:
+            raise MeasurementError(f"the summing-node switches do not open near the hold edge at {edge:.4g} s")
+        freeze = float(after[0]) - FREEZE_LEAD_S
+        early, now, late = (value_at(time, record["vin"], freeze + offset * SLOPE_HALF_WIDTH_S) for offset in (-1, 0, 1))
+        rows.append({
+            "start": value_at(time, record["vin"], edge - PHASE_LEAD_S),
+            "previous": value_at(time, record["out"], previous_end),
+            "slope": (late - early) / (2 * SLOPE_HALF_WIDTH_S),
+            "curvature": (late - 2 * now + early) / SLOPE_HALF_WIDTH_S ** 2,
+            "vcm": value_at(time, record["vcm"], freeze),
+            "x": value_at(time, record["x"], freeze),
+        })
+    if len(rows) < SAMPLING_PERIODS:
+        raise MeasurementError(f"the sampling sequence holds {len(rows)} periods, the fit needs {SAMPLING_PERIODS}")
+    return {name: np.array([row[name] for row in rows]) for name in rows[0]}
+
+
+def vcm_fit(periods):
+    """VCM recursion from one sampling instant to the next, by least squares.
+
+    vcm[n] = c + a1 vcm[n-1] + a2 vcm[n-2] + sum over L^2, p^2, L p of (b0 f[n] + b1 f[n-1]).
+    Returns (a1, a2), the 3 x 2 drive and the rms residual.
+    """
+    vcm, start, previous = periods["vcm"], periods["start"], periods["previous"]
+    products = [start * start, previous * previous, start * previous]
+    columns = [np.ones(len(vcm) - 2), vcm[1:-1], vcm[:-2]]
+    for product in products:
+        columns += [product[2:], product[1:-1]]
+    design = np.column_stack(columns)
+    found, _, rank, _ = np.linalg.lstsq(design, vcm[2:], rcond=None)
+    if rank < design.shape[1]:
+        raise MeasurementError("the sampling sequence does not tell the VCM drive terms apart")
+    feedback = (float(found[1]), float(found[2]))
+    if np.max(np.abs(vcm_poles(feedback))) > VCM_POLE_MAX:
+        raise MeasurementError(f"the VCM recursion has a pole at {np.max(np.abs(vcm_poles(feedback))):.3f}, "
+                               f"over {VCM_POLE_MAX}")
+    residual = float(np.sqrt(np.mean((vcm[2:] - design @ found) ** 2)))
+    return feedback, found[3:].reshape(3, 2), residual
+
+
+def summing_fit(periods):
+    """Summing-node voltage at the sampling instant against slope and VCM shift.
+
+    x = c + a S + d S' + k S dVcm over the periods with a slope, dVcm taken from their mean. The
+    curvature term S' is the lag of the summing nodes behind the current, which a sine turns
+    through every phase. Returns k (s/V), a (s) and the rms residual.
+    """
+    sloped = np.abs(periods["slope"]) > FLAT_SLOPE
+    if np.count_nonzero(sloped) < SLOPED_PERIODS:
+        raise MeasurementError(f"the sampling sequence holds {np.count_nonzero(sloped)} periods with a slope, "
+                               f"the fit needs {SLOPED_PERIODS}")
+    slope = periods["slope"][sloped]
+    shift = periods["vcm"][sloped] - periods["vcm"][sloped].mean()
+    design = np.column_stack([np.ones(len(slope)), slope, periods["curvature"][sloped], slope * shift])
+
+    # scale the columns alike, because slope and curvature lie twenty decades apart
+    scale = np.sqrt(np.mean(design ** 2, axis=0))
+    if np.any(scale == 0):
+        raise MeasurementError("a column of the summing-node fit is zero throughout")
+    found, _, rank, _ = np.linalg.lstsq(design / scale, periods["x"][sloped], rcond=None)
+    if rank < design.shape[1]:
+        raise MeasurementError("the sampling sequence does not tell slope, curvature and VCM shift apart")
+    found = found / scale
+    residual = float(np.sqrt(np.mean((periods["x"][sloped] - design @ found) ** 2)))
+    return float(found[3]), float(found[1]), residual
+
+
 def noise(name, log):
     return printed(log, f"{name}_v2")
 
@@ -216,10 +319,10 @@ def held_record(folder, env):
     return np.array([value_at(time, record["out"], end) for _, end in holds[:64]])
 
 
-def transient_hd3(folder, env):
+def transient_hd3(folder, env, signal_bin=SIGNAL_BIN):
     """HD3 of the coherent transient, and the even-bin floor of the same record."""
     samples = held_record(folder, env)
-    return harmonic_dbc(samples, 31, 3), even_bin_floor_dbc(samples, 31)
+    return harmonic_dbc(samples, signal_bin, 3), even_bin_floor_dbc(samples, signal_bin)
 
 
 def fit_residual(axis, values, degree=3):
@@ -227,8 +330,9 @@ def fit_residual(axis, values, degree=3):
     return float(np.sqrt(np.mean((values - fit(axis)) ** 2)))
 
 
-def assemble(hold, folders, logs):
-    """The model's blocks at one corner, from the read hold run and the other runs' folders and logs."""
+def assemble(hold, sampling, folders, logs):
+    """The model's blocks at one corner, from the read hold run and sampling fits and the other runs' folders
+    and logs."""
     levels = hold["levels"]
     vid, vod = transfer(folders["gain"])
     ron_axis, ron = on_resistance(folders["ron"])
@@ -238,25 +342,48 @@ def assemble(hold, folders, logs):
                   gain_out=gain_axis, gain=gain, pedestal_in=levels["level"], pedestal=levels["pedestal"],
                   settle_in=levels["level"], settle=settling_left(levels, hold["beta"], vid, vod), beta=hold["beta"],
                   noise_sampling=noise("noise_sampling", logs["noise_sampling"]),
-                  noise_hold=noise("noise_hold", logs["noise_hold"]))
+                  noise_hold=noise("noise_hold", logs["noise_hold"]),
+                  vcm_feedback=sampling["feedback"], vcm_drive=sampling["drive"], summing_gain=sampling["summing_gain"])
 
 
-def main(transient=True):
-    env = environment()
+def sampling_blocks(folder, env):
+    """The VCM recursion and the summing-node gain from the sampling sequence of the hold run."""
+    periods = sampling_periods(folder, env)
+    feedback, drive, vcm_residual = vcm_fit(periods)
+    summing_gain, summing_delay, x_residual = summing_fit(periods)
+    return {"feedback": feedback, "drive": drive, "vcm_residual": vcm_residual, "summing_gain": summing_gain,
+            "summing_delay": summing_delay, "x_residual": x_residual}
 
+
+def run_blocks(env, transients=None, jobs=2):
+    """Every block simulation of the model at one corner, and the named transients beside them.
+
+    transients maps a folder name to the input bin of a coherent transient. Returns the read hold
+    run, the sampling fits, the blocks and the finished runs by name.
+    """
     # run the block simulations, the longest first, a few at a time on one thread each
     # The gain deck takes the summing nodes' common mode from the hold run, and the sampling
     # noise its beta, so both start once the hold run is read.
-    first = ["tran64"] * transient + ["hold", "noise_hold", "ron", "tracking"]
-    with ThreadPoolExecutor(max_workers=int(os.environ.get("MODEL_JOBS", "2"))) as pool:
-        runs = {name: pool.submit(simulate, name, env) for name in first}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = {name: pool.submit(simulate, "tran64", env, {"signal_bin": signal_bin}, folder_name=name)
+                for name, signal_bin in (transients or {}).items()}
+        runs.update({name: pool.submit(simulate, name, env) for name in ("hold", "noise_hold", "ron", "tracking")})
         hold = held_levels(runs["hold"].result()[0], env)
         runs["gain"] = pool.submit(simulate, "gain", env, {"input_cm": hold["x_common"]})
         runs["noise_sampling"] = pool.submit(simulate, "noise_sampling", env, {"hold_beta": hold["beta"]})
         runs = {name: future.result() for name, future in runs.items()}
+    sampling = sampling_blocks(runs["hold"][0], env)
+    blocks = assemble(hold, sampling, {name: run[0] for name, run in runs.items()},
+                      {name: run[1] for name, run in runs.items()})
+    return hold, sampling, blocks, runs
 
-    # the model and the transient
-    blocks = assemble(hold, {name: run[0] for name, run in runs.items()}, {name: run[1] for name, run in runs.items()})
+
+def main(transient=True):
+    env = environment()
+    jobs = int(os.environ.get("MODEL_JOBS", "2"))
+    hold, sampling, blocks, runs = run_blocks(env, {"tran64": SIGNAL_BIN} if transient else None, jobs)
+
+    # the model
     ends = check_gain(hold, *transfer(runs["gain"][0]))
     result = figures(blocks)
     levels = hold["levels"]
@@ -279,6 +406,11 @@ def main(transient=True):
     print(f"settle_fit_rms_uv = {fit_residual(levels['level'], blocks.settle) * 1e6:.3f}")
     print(f"noise_sampling_v2 = {blocks.noise_sampling:.4g}")
     print(f"noise_hold_v2 = {blocks.noise_hold:.4g}")
+    print(f"summing_gain_ns_per_v = {blocks.summing_gain * 1e9:.4f}")
+    print(f"summing_delay_ps = {sampling['summing_delay'] * 1e12:.2f}")
+    print(f"summing_fit_rms_uv = {sampling['x_residual'] * 1e6:.3f}")
+    print(f"vcm_pole = {np.max(np.abs(vcm_poles(blocks.vcm_feedback))):.3f}")
+    print(f"vcm_fit_rms_uv = {sampling['vcm_residual'] * 1e6:.3f}")
 
     # model
     for mechanism in MECHANISMS:

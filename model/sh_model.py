@@ -12,6 +12,10 @@ CLOCK_HZ = 10e6
 COMMON_MODE = 1.65
 AMPLITUDE = 1.0  # differential peak, 2 Vpp
 
+# The sampling phase starts half a period before the sampling edge, and the switches close about
+# 2 ns after the clock rises, which is where the plates see the input.
+PHASE_LEAD_S = 1 / (2 * CLOCK_HZ) - 2e-9
+
 # The clock jitter that snr_db assumes, rms at the sampling edge (clock source and clock path).
 JITTER_S = 2e-12
 JITTER_SWEEP_S = (0.0, 1e-12, 2e-12, 5e-12, 10e-12)
@@ -29,6 +33,12 @@ class Blocks:
     settle_in, settle: the summing-node settling left at the sampling instant, Vx/beta + Vout/(A beta).
     beta: hold feedback factor.
     noise_sampling, noise_hold: integrated .noise, differential V2 at the output.
+    vcm_feedback: a1, a2 of the VCM recursion from one sampling instant to the next,
+    dV[n] = a1 dV[n-1] + a2 dV[n-2] + drive[n].
+    vcm_drive: for L^2, p^2 and L p (L the input when the phase starts, p the previous held
+    output), the VCM shift of that period and of the next, a 3 x 2 array.
+    summing_gain: the summing nodes' differential voltage at the sampling instant per unit of input
+    slope and VCM shift, in s/V.
     """
     ron_input: np.ndarray
     ron_ohm: np.ndarray
@@ -44,6 +54,9 @@ class Blocks:
     beta: float
     noise_sampling: float
     noise_hold: float
+    vcm_feedback: tuple = (0.0, 0.0)
+    vcm_drive: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros((3, 2)))
+    summing_gain: float = 0.0
 
     def check(self):
         for name in ("ron_input", "track_input", "gain_out", "pedestal_in", "settle_in"):
@@ -56,6 +69,30 @@ class Blocks:
             raise MeasurementError("on-resistance and gain must be positive")
         if np.any(self.c_input <= 0) or np.any(self.c_sampling <= 0):
             raise MeasurementError("the tracking capacitances must be positive")
+        if np.shape(self.vcm_drive) != (3, 2) or not np.all(np.isfinite(self.vcm_drive)):
+            raise MeasurementError("the VCM drive needs two finite lags for L^2, p^2 and L p")
+        if not np.all(np.abs(vcm_poles(self.vcm_feedback)) < 1):
+            raise MeasurementError(f"the VCM recursion {tuple(self.vcm_feedback)} is not stable")
+
+
+def vcm_poles(feedback):
+    return np.roots([1.0, -feedback[0], -feedback[1]])
+
+
+def vcm_ripple(blocks, start, previous):
+    """VCM shift at each sampling instant of a periodic record, less its mean.
+
+    start is the differential input when each sampling phase starts, previous the held output
+    before it. The recursion is solved for its periodic state in the frequency domain.
+    """
+    points = len(start)
+    delay = np.exp(-2j * np.pi * np.fft.fftfreq(points))
+    drive = np.zeros(points, dtype=complex)
+    for products, (now, later) in zip((start * start, previous * previous, start * previous), blocks.vcm_drive):
+        drive += np.fft.fft(products) * (now + later * delay)
+    a1, a2 = blocks.vcm_feedback
+    shift = np.fft.ifft(drive / (1 - a1 * delay - a2 * delay ** 2)).real
+    return shift - shift.mean()
 
 
 def polynomial(x, y, degree):
@@ -94,6 +131,21 @@ def held_samples(blocks, points, signal_bin):
     inside(sampled, blocks.pedestal_in, "the pedestal table", margin=0.02)
     inside(sampled, blocks.settle_in, "the settling table", margin=0.02)
     charged = sampled + pedestal(sampled) + settle(sampled)
+    held = divide(blocks, charged)
+
+    # The summing nodes carry the sampling current through their switches to VCM, whose ripple
+    # follows the previous held output. Vx = k S dVcm freezes with the charge, -Vx/beta at the output.
+    start = AMPLITUDE * np.sin(omega * (instant - PHASE_LEAD_S))
+    rate = AMPLITUDE * omega * np.cos(omega * instant)
+    for _ in range(2):
+        ripple = vcm_ripple(blocks, start, np.roll(held, 1))
+        frozen = blocks.summing_gain * rate * ripple
+        held = divide(blocks, charged - frozen / blocks.beta)
+    return held
+
+
+def divide(blocks, charged):
+    """Held output of a charge, divided by 1 + 1/(A beta) with A at the held level."""
     held = charged
     for _ in range(4):
         inside(held, blocks.gain_out, "the gain table")
@@ -102,7 +154,7 @@ def held_samples(blocks, points, signal_bin):
     return held
 
 
-MECHANISMS = ("source", "ron", "gain", "pedestal", "settle")
+MECHANISMS = ("source", "ron", "gain", "pedestal", "settle", "sampling")
 
 
 def alone(blocks, mechanism):
@@ -110,6 +162,7 @@ def alone(blocks, mechanism):
 
     source is the input's loading through the source resistance, Rs Cin(vin), and ron the switch's
     tracking, Ron(vin) Cs(vin). A constant table stands for an ideal one, because it only delays.
+    sampling is the summing nodes' voltage at the sampling instant, from the VCM ripple.
     """
     if mechanism not in MECHANISMS:
         raise MeasurementError(f"no mechanism {mechanism}")
@@ -120,6 +173,7 @@ def alone(blocks, mechanism):
         "gain": {"gain": np.full_like(blocks.gain, 1e12)},
         "pedestal": {"pedestal": np.zeros_like(blocks.pedestal)},
         "settle": {"settle": np.zeros_like(blocks.settle)},
+        "sampling": {"summing_gain": 0.0},
     }
     ideal.pop(mechanism)
     return dataclasses.replace(blocks, **{name: value for part in ideal.values() for name, value in part.items()})

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.bench import SimulationError, environment, held_record, simulate  # noqa: E402
+from model.bench import SIGNAL_BIN, SimulationError, environment, held_record, simulate  # noqa: E402
 from model.measure import MeasurementError, aliased_bin, even_bin_floor_dbc, harmonic_dbc, spectrum  # noqa: E402
 
 # record tolerances, the tightest one that completes the reference; vntol, abstol and chgtol scale with reltol
@@ -21,7 +21,7 @@ def options(reltol):
     return f"reltol={reltol:g} vntol={reltol * 1e-2:g} abstol={reltol * 1e-8:g} chgtol={reltol * 1e-10:g}"
 
 
-def error_dbc(samples, reference, signal_bin=31, harmonic=3):
+def error_dbc(samples, reference, signal_bin=SIGNAL_BIN, harmonic=3):
     """Power of samples - reference in the harmonic's bin, against the reference's signal."""
     difference = spectrum(np.asarray(samples) - np.asarray(reference), signal_bin)
     power = spectrum(reference, signal_bin)
@@ -35,7 +35,8 @@ def main():
     # run every tolerance side by side, one thread each, and keep the runs that complete
     def one(reltol):
         try:
-            folder, _, cpu = simulate("tran64", env, record_options=options(reltol), folder_name=f"tran64_{reltol:g}")
+            folder, _, cpu = simulate("tran64", env, {"signal_bin": SIGNAL_BIN}, record_options=options(reltol),
+                                      folder_name=f"tran64_{reltol:g}")
             return held_record(folder, env), cpu
         except (SimulationError, MeasurementError) as error:
             print(f"tolerance: {error}", flush=True)
@@ -51,8 +52,8 @@ def main():
     print(f"reference_reltol = {tightest:g}")
     for reltol, (samples, cpu) in runs.items():
         tag = f"{reltol:.0e}".replace("-0", "_")
-        print(f"hd3_{tag}_dbc = {harmonic_dbc(samples, 31, 3):.2f}")
-        print(f"floor_{tag}_dbc = {even_bin_floor_dbc(samples, 31):.2f}")
+        print(f"hd3_{tag}_dbc = {harmonic_dbc(samples, SIGNAL_BIN, 3):.2f}")
+        print(f"floor_{tag}_dbc = {even_bin_floor_dbc(samples, SIGNAL_BIN):.2f}")
         if reltol != tightest:
             print(f"error_{tag}_dbc = {error_dbc(samples, runs[tightest][0]):.2f}")
         print(f"cpu_{tag}_s = {cpu:.0f}")

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from model import bench, tolerance
-from model.measure import MeasurementError
-from model.sh_model import Blocks, figures, held_samples
+from model.measure import MeasurementError, harmonic_dbc
+from model.sh_model import PHASE_LEAD_S, Blocks, figures, held_samples, vcm_ripple
 
 OMEGA_SHORT = 2 * math.pi * 10e6 * 31 / 64
 OMEGA_LONG = 2 * math.pi * 10e6 * 2047 / 4096
@@ -17,7 +17,7 @@ CUBIC = 5e-4
 
 def blocks(ron=lambda v: 100 + 0 * v, c_input=lambda v: 1.4e-12 + 0 * v, c_sampling=lambda v: 1e-12 + 0 * v,
            pedestal=lambda v: 0 * v, settle=lambda v: 0 * v, loop_error=lambda v: 1.25e-6 + 0 * v,
-           noise=(1e-9, 1e-9), gain_points=13):
+           noise=(1e-9, 1e-9), gain_points=13, vcm_feedback=(0.0, 0.0), vcm_drive=np.zeros((3, 2)), summing_gain=0.0):
     """Blocks with the loop error 1/(A beta) given against the held output, at beta = 0.8."""
     input_axis = np.linspace(0.9, 2.4, 31)
     level_in = np.linspace(-1.2, 1.2, 13)
@@ -26,7 +26,15 @@ def blocks(ron=lambda v: 100 + 0 * v, c_input=lambda v: 1.4e-12 + 0 * v, c_sampl
                   c_input=c_input(input_axis), c_sampling=c_sampling(input_axis), gain_out=gain_out,
                   gain=1 / (0.8 * loop_error(gain_out)), pedestal_in=level_in, pedestal=pedestal(level_in),
                   settle_in=level_in, settle=settle(level_in), beta=0.8,
-                  noise_sampling=noise[0], noise_hold=noise[1])
+                  noise_sampling=noise[0], noise_hold=noise[1], vcm_feedback=vcm_feedback,
+                  vcm_drive=np.asarray(vcm_drive, dtype=float), summing_gain=summing_gain)
+
+
+def previous_squared(size):
+    """A VCM drive of size volts per V2 of the previous held output, in the period that it starts."""
+    drive = np.zeros((3, 2))
+    drive[1, 0] = size
+    return drive
 
 
 # distortion
@@ -105,6 +113,60 @@ def test_sampling_capacitance_acts_through_the_switch():
 def test_linear_tracking_terms_cancel_between_sides():
     result = figures(blocks(ron=lambda v: 100 + 80 * (v - 1.65), c_input=lambda v: 1.4e-12 + 2e-13 * (v - 1.65)))
     assert result["sfdr_db"] > 120
+
+
+def test_vcm_ripple_times_the_slope_gives_its_third_harmonic():
+    # k S D (p^2 - 1/2) with S = w cos, p a delayed unit sine leaves k D w / 4 at 3f, over beta
+    for signal_bin, omega in ((31, OMEGA_SHORT), (15, OMEGA_SHORT * 15 / 31)):
+        result = held_samples(blocks(vcm_drive=previous_squared(1e-2), summing_gain=1e-9), 64, signal_bin)
+        expected = 20 * math.log10(1e-9 * 1e-2 * omega / (4 * 0.8))
+        assert harmonic_dbc(result, signal_bin, 3) == pytest.approx(expected, abs=0.1)
+
+
+def test_summing_node_voltage_leaves_the_output_with_the_sign_of_a_charge_taken_from_the_sample():
+    # each held sample moves by -k S dV / beta, with S the differential slope at the sampling instant
+    drive = previous_squared(1e-2)
+    reference = held_samples(blocks(), 64, 27)
+    held = held_samples(blocks(vcm_drive=drive, summing_gain=1e-9), 64, 27)
+    instant = np.arange(64) / 10e6
+    omega = 2 * math.pi * 10e6 * 27 / 64
+    ripple = vcm_ripple(blocks(vcm_drive=drive), np.sin(omega * (instant - PHASE_LEAD_S)), np.roll(reference, 1))
+    expected = -1e-9 * omega * np.cos(omega * instant) * ripple / 0.8
+    assert held - reference == pytest.approx(expected, abs=5e-8)
+
+
+def test_vcm_feedback_raises_the_ripple_near_nyquist_and_lowers_it_at_half_nyquist():
+    # the 2f ripple is divided by |1 - 0.5 exp(-j 2 w T)|: 0.519 at 31/64, 1.493 at 15/64
+    for signal_bin, gain_db in ((31, -20 * math.log10(0.5187)), (15, -20 * math.log10(1.4932))):
+        plain = held_samples(blocks(vcm_drive=previous_squared(1e-2), summing_gain=1e-9), 64, signal_bin)
+        fed = held_samples(blocks(vcm_drive=previous_squared(1e-2), summing_gain=1e-9, vcm_feedback=(0.5, 0.0)),
+                           64, signal_bin)
+        change = harmonic_dbc(fed, signal_bin, 3) - harmonic_dbc(plain, signal_bin, 3)
+        assert change == pytest.approx(gain_db, abs=0.05)
+
+
+def test_vcm_ripple_is_the_periodic_state_of_its_recursion():
+    # unequal coefficients on every term and lag, against the recursion run to its periodic state
+    points = 64
+    phase = 2 * np.pi * 23 * np.arange(points) / points
+    start, previous = np.sin(phase - 0.7), 0.8 * np.sin(phase - 2.9) + 0.1
+    drive = np.array([[3e-4, -1e-4], [5e-4, 2e-4], [-2e-4, 0.5e-4]])
+    feedback = (0.6, -0.2)
+    products = [start * start, previous * previous, start * previous]
+    shift = np.zeros(points)
+    for _ in range(200):
+        for n in range(points):
+            shift[n] = (feedback[0] * shift[n - 1] + feedback[1] * shift[n - 2]
+                        + sum(now * product[n] + later * product[n - 1] for (now, later), product in zip(drive, products)))
+    found = vcm_ripple(blocks(vcm_drive=drive, vcm_feedback=feedback), start, previous)
+    assert found == pytest.approx(shift - shift.mean(), abs=1e-12)
+    swapped = vcm_ripple(blocks(vcm_drive=drive[:, ::-1], vcm_feedback=feedback), start, previous)
+    assert np.max(np.abs(swapped - found)) > 1e-5
+
+
+def test_unstable_vcm_recursion_fails():
+    with pytest.raises(MeasurementError):
+        figures(blocks(vcm_feedback=(1.2, 0.0)))
 
 
 def test_finite_gain_scales_the_output_once():
@@ -245,6 +307,7 @@ def test_tracking_refuses_ramps_in_the_wrong_order(tmp_path):
     (lambda folder: bench.tracking(folder, np.linspace(0.9, 2.5, 17), np.full(17, 90.0)), "tracking.dat", 3),
     (lambda folder: bench.held_levels(folder, {"SIGNOFF_VDDL": "1.2"}), "hold.dat", 7),
     (lambda folder: bench.transient_hd3(folder, {"SIGNOFF_VDDL": "1.2"}), "tran64.dat", 2),
+    (lambda folder: bench.sampling_periods(folder, {"SIGNOFF_VDDL": "1.2"}), "sampling.dat", 6),
 ])
 def test_readers_refuse_garbled_and_missing_files(tmp_path, reader, name, width):
     with pytest.raises(MeasurementError):
@@ -255,6 +318,87 @@ def test_readers_refuse_garbled_and_missing_files(tmp_path, reader, name, width)
     (tmp_path / name).write_text(" ".join(["0"] * (2 * width + 1)) + "\n")
     with pytest.raises(MeasurementError):
         reader(tmp_path)
+
+
+def sampling_truth(periods=28, feedback=(0.55, -0.08), seed=3):
+    """Per-period values of a sampling sequence after the staircase, and VCM from a known recursion."""
+    rng = np.random.default_rng(seed)
+    level = rng.uniform(-0.9, 0.9, periods)
+    slope = np.where(np.arange(periods) < 10, 0.0, rng.uniform(-3e7, 3e7, periods))
+    curvature = np.where(slope != 0, rng.uniform(-5e14, 5e14, periods), 0.0)
+    start = level - 48.7e-9 * slope + curvature * 48.7e-9 ** 2 / 2
+    previous = np.concatenate([[0.05], level[:-1]])
+    drive = np.array([[2e-4, -3e-5], [3.5e-4, 1e-4], [-3e-4, 2e-5]])
+    products = [start * start, previous * previous, start * previous]
+    vcm = np.full(periods, 1.5)
+    for n in range(2, periods):
+        vcm[n] = (1.5 * (1 - sum(feedback)) + feedback[0] * vcm[n - 1] + feedback[1] * vcm[n - 2]
+                  + sum(now * product[n] + later * product[n - 1] for (now, later), product in zip(drive, products)))
+    x = 4.4e-10 * slope - 1.5e-19 * curvature + 1.1e-9 * slope * (vcm - vcm[slope != 0].mean()) + 2e-6
+    return {"level": level, "slope": slope, "curvature": curvature, "start": start, "previous": previous,
+            "vcm": vcm, "x": x, "drive": drive, "feedback": feedback}
+
+
+def write_sampling_record(path, truth, first_edge=2560.5e-9):
+    """sampling.dat: clock, input, output, summing nodes, P1E and VCM around each period's values.
+
+    The clock rises 50 ns before each hold edge, P1E falls 1 ns after it, and the input passes
+    through the period's level with its slope and curvature at the instant where the summing nodes
+    are read, which is 48.7 ns after the phase starts.
+    """
+    count = len(truth["level"])
+    time = np.arange(2300e-9, first_edge + count * 100e-9 + 40e-9, 0.1e-9)
+    phase = (time - first_edge + 50e-9) % 100e-9
+    index = np.floor((time - first_edge + 50e-9) / 100e-9).astype(int)
+    period = np.clip(index, 0, count - 1)
+    edge = first_edge + period * 100e-9
+    ramp = lambda at, rising: np.clip(0.5 + (phase - at) / 0.2e-9 * (1 if rising else -1), 0, 1)  # noqa: E731
+    clock = 1.08 * np.minimum(ramp(0, True), ramp(50e-9, False))
+    p1e = np.minimum(ramp(1e-9, True), ramp(51e-9, False))
+    freeze = edge + 0.7e-9
+    vin = (truth["level"][period] + truth["slope"][period] * (time - freeze)
+           + truth["curvature"][period] * (time - freeze) ** 2 / 2)
+    out = np.where(index >= 0, truth["level"][period], 0.05)
+    vcm = truth["vcm"][period]
+    x = truth["x"][period]
+    write_record(path, time, [clock, vin, out, x, p1e, vcm])
+
+
+def test_sampling_sequence_gives_back_its_vcm_recursion_and_summing_gain(tmp_path):
+    truth = sampling_truth()
+    write_sampling_record(tmp_path / "sampling.dat", truth)
+    periods = bench.sampling_periods(tmp_path, {"SIGNOFF_VDDL": "1.08"})
+    assert periods["start"] == pytest.approx(truth["start"], abs=1e-9)
+    assert periods["previous"] == pytest.approx(truth["previous"], abs=1e-12)
+    feedback, drive, residual = bench.vcm_fit(periods)
+    assert feedback == pytest.approx(truth["feedback"], abs=1e-6)
+    assert drive == pytest.approx(truth["drive"], rel=1e-4, abs=1e-9)
+    assert residual < 1e-9
+    gain, delay, _ = bench.summing_fit(periods)
+    assert gain == pytest.approx(1.1e-9, rel=1e-4)
+    assert delay == pytest.approx(4.4e-10, rel=1e-4)
+
+
+def test_sampling_sequence_that_is_too_short_fails(tmp_path):
+    truth = {name: value[:20] if np.ndim(value) == 1 and len(value) == 28 else value
+             for name, value in sampling_truth().items()}
+    write_sampling_record(tmp_path / "sampling.dat", truth)
+    with pytest.raises(MeasurementError):
+        bench.sampling_periods(tmp_path, {"SIGNOFF_VDDL": "1.08"})
+
+
+def test_vcm_recursion_near_its_stability_limit_fails():
+    periods = {name: sampling_truth(periods=40, feedback=(0.97, 0.0))[name] for name in ("start", "previous", "vcm")}
+    with pytest.raises(MeasurementError):
+        bench.vcm_fit(periods)
+
+
+def test_summing_gain_needs_periods_with_a_slope():
+    truth = sampling_truth()
+    periods = {name: truth[name] for name in ("slope", "vcm", "x")}
+    periods["slope"] = np.where(np.arange(28) < 20, 0.0, periods["slope"])
+    with pytest.raises(MeasurementError):
+        bench.summing_fit(periods)
 
 
 def cubic_transfer(offset=0.4e-3, a0=8000.0, k=4e10):

@@ -101,10 +101,50 @@ def tolerance(folder):
     print("record: wrote doc/attempts/hd3_tolerance.md")
 
 
+def frequencies(folder):
+    """Model and transient HD3 at each input bin, at each corner run."""
+    rows = []
+    bins = (7, 15, 23, 27, 31)
+    for log in sorted((folder / "spec" / "frequencies").glob("*/command.log")):
+        text = log.read_text(errors="replace")
+        values = printed(text)
+        corner = log.parent.name
+        failed = re.search(r"^frequencies: (.*)$", text, re.M)
+        for signal_bin in bins:
+            names = [f"hd3_model_bin{signal_bin}_dbc", f"hd3_sampling_bin{signal_bin}_dbc",
+                     f"hd3_tran_bin{signal_bin}_dbc", f"hd3_floor_bin{signal_bin}_dbc"]
+            if any(name not in values for name in names):
+                reason = failed[1] if failed else "no figure was printed"
+                rows.append(f"| {corner} | {signal_bin} | {reason} | | | | |")
+                continue
+            agree = values.get(f"hd3_agree_bin{signal_bin}_db")
+            rows.append(f"| {corner} | {signal_bin} | {values[names[0]]:.2f} | {values[names[1]]:.2f} | "
+                        f"{values[names[2]]:.2f} | {values[names[3]]:.2f} | "
+                        f"{'not compared, floor' if agree is None else f'{agree:.2f}'} |")
+    if not rows:
+        raise RecordError(f"no corner of the frequencies bench ran in {folder}")
+    lines = [
+        "# HD3 agreement against the input frequency",
+        "",
+        f"Written by tools/record.py from `make hd3-frequencies` on {today()}. At each corner the model's",
+        "block simulations ran once, and the coherent transient of the model bench (64 samples, 2 Vpp,",
+        "record from 2.8 us at reltol 1e-4) ran at 7, 15, 23, 27 and 31 of 64 of the clock, on the",
+        "schematic blocks with the sampler and its drivers extracted. The sampling column is the",
+        "model's HD3 from the summing nodes' voltage at the sampling instant alone. A bin is compared",
+        "only where the transient's HD3 stands 20 dB or more over its even-bin floor.",
+        "",
+        "| Corner | Bin of 64 | Model HD3 (dBc) | Sampling term alone (dBc) | Transient HD3 (dBc) | Floor (dBc) | Difference (dB) |",
+        "|---|---|---|---|---|---|---|",
+        *rows,
+    ]
+    (ROOT / "doc" / "attempts" / "hd3_frequencies.md").write_text("\n".join(lines) + "\n")
+    print("record: wrote doc/attempts/hd3_frequencies.md")
+
+
 if __name__ == "__main__":
-    targets = {"offsets": offsets, "tolerance": tolerance}
+    targets = {"offsets": offsets, "tolerance": tolerance, "frequencies": frequencies}
     if len(sys.argv) != 3 or sys.argv[1] not in targets:
-        print("usage: record.py offsets|tolerance FOLDER", file=sys.stderr)
+        print("usage: record.py offsets|tolerance|frequencies FOLDER", file=sys.stderr)
         sys.exit(2)
     try:
         targets[sys.argv[1]](Path(sys.argv[2]))

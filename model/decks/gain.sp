@@ -28,6 +28,8 @@ xota avdd 0 vip vin vop von foldp foldn cmc vbn vbcn vbcp vbp ota_fc
 * balance the output common mode on VCM (CMC) and the differential output (input offset)
 * in turns, bisecting each by count, because a saturated output hides the other. Loop
 * variables live in the const plot, because every op opens a plot of its own.
+* 26 halvings leave 0.1 mV of output common mode and 20 leave 10 nV of offset, which move the
+* gain table by under 0.001 dB against 32 of each.
 let offset = 0
 let round = 0
 let low = 0
@@ -38,7 +40,7 @@ while const.round < 4
   let const.low = 0
   let const.high = vdd/2
   let const.step = 0
-  while const.step < 32
+  while const.step < 26
     let const.middle = (const.low + const.high)/2
     alter vcmc dc = const.middle
     op
@@ -52,7 +54,7 @@ while const.round < 4
   let const.low = const.offset - 5m
   let const.high = const.offset + 5m
   let const.step = 0
-  while const.step < 32
+  while const.step < 20
     let const.middle = (const.low + const.high)/2
     alter vdiff dc = const.middle
     op

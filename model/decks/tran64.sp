@@ -31,9 +31,9 @@ rtrim5 trim5 bench_dvdd 1k
 * comparator output into a logic input
 xloadcmp cmp_load cmp bench_dvdd 0 sg13g2_buf_1
 
-* 2 Vpp differential at 31/64 of the clock, 1.65 V common mode, through 50 ohm
-vinp inp_source 0 sin(1.65 0.5 4.84375meg 0 0 0)
-vinn inn_source 0 sin(1.65 -0.5 4.84375meg 0 0 0)
+* 2 Vpp differential at signal_bin/64 of the clock (31 in sign-off), 1.65 V common mode, through 50 ohm
+vinp inp_source 0 sin(1.65 0.5 {signal_bin*10meg/64} 0 0 0)
+vinn inn_source 0 sin(1.65 -0.5 {signal_bin*10meg/64} 0 0 0)
 rinp inp_source inp 50
 rinn inn_source inn 50
 

@@ -73,13 +73,14 @@ netlist, runs the logic benches, then `signoff run` on every configuration in si
 side by side, with a log of each in build/logs/, and prints signoff/pending. CI runs the same
 through `.ci/run`, which runs `.ci/setup` first.
 
-Two runs are too long for CI. Each is a make target that writes its record into doc/, failures
+Three runs are too long for CI. Each is a make target that writes its record into doc/, failures
 included.
 
 | Target | Record | What it runs |
 |---|---|---|
 | `make offsets` | doc/offset_before_calibration.md | the hold bench at typical with the trim at mid-code, 8 mismatch seeds |
 | `make hd3-tolerance` | doc/attempts/hd3_tolerance.md | the coherent transient at typical and slow_hot with its record at reltol 1e-4, 1e-5 and 1e-6 |
+| `make hd3-frequencies` | doc/attempts/hd3_frequencies.md | the model and the coherent transient at 7, 15, 23, 27 and 31 of 64 of the clock, at every corner |
 
 The machine image must carry the EDA tools (ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD,
 KLayout, Magic, netgen), the IHP SG13G2 PDK under `$PDK_ROOT` and the OpenROAD flow scripts under
@@ -100,10 +101,9 @@ signoff/pending with its reason, and it is not a release.
 | signoff/boot_drv.toml | analog | the drawn bootstrap driver of a main switch, with its gate-drive row |
 | signoff/boot_drv_dummy.toml | analog | the drawn bootstrap driver of a dummy switch, with its gate-drive row |
 
-tools/records.toml adds the bench and rows of the two recorded runs to the models configuration.
-The flow times the routed logic with the Liberty of the kit under `$PDK_ROOT` (revision 0.1.4),
-not the flow platform's older copy (0.1.3).
-It is no sign-off configuration, and CI does not run it.
+tools/records.toml adds the benches and rows of the three recorded runs to the models configuration.
+It is no sign-off configuration, and CI does not run it. The flow times the routed logic with the
+Liberty of the kit under `$PDK_ROOT` (revision 0.1.4), not the flow platform's older copy (0.1.3).
 
 signoff/jewelholdfront.limits.toml is an unchanged copy of the locked limits and is never edited.
 
@@ -120,7 +120,7 @@ signoff sim signoff/jewelholdfront.toml hold --corner typical --out build/sim
 | cells/ | one SPICE subcircuit a block, and sh_top.sp, the top level |
 | benches/ | the ngspice decks of the sign-off benches, their measurement scripts, the next stage, and block benches in benches/blocks/ |
 | rtl/, tb/ | the calibration sequencer, its co-simulation wrapper, its self-checking bench and reset test |
-| model/ | the error and noise model, its decks and its command bench |
+| model/ | the error and noise model, its decks, its command bench and the benches of the recorded runs |
 | layout/ | sampler.py and boot_drv.py, which draw the sampler and the two bootstrap drivers from the kit's parametric cells, and kit.py, which they share |
 | flow/ | the stock OpenROAD flow configuration of the sequencer and its run script |
 | tools/ | the writer of benches/hold_loop.sp, the floorplan and its wire loads, the block-bench sweep, the plot scripts, and the configuration and writer of the recorded runs |

@@ -73,6 +73,16 @@ that made them, and all of them come from schematic simulations unless they say 
   typical with "timestep too small" at node IBIAS at 3.91 us, deep in the calibration, while the
   calibration at 5e-3 has completed in all 108 runs so far. The bench went back to 5e-3 and to
   the 300 ns ramp.
+- **Start-up runs at trtol 1.** ngspice lowers trtol from 7 to 1 for the whole circuit when it
+  holds an XSPICE device, so the start-up runs, with their bridges and d_cosim, took about twice
+  the steps of the other transients. With `set xtrtol=7` a run at typical took 57 s instead of
+  109 s, but one of 36 (fast_hot, seed 1) stopped with "timestep too small" at 4.26 us, and seed 4
+  at fast_hot settled on code 41 instead of 42 (0.517 mV instead of -0.193 mV). With xtrtol=5
+  through the ramp and the calibration, and trtol back at 1 from 4.0 us for the change to normal
+  mode and the first valid sample, all 36 runs completed, found the codes of trtol 1 and put every
+  offset within 2.9 uV and the first valid sample within 0.03 ns of them, in 63% of the CPU time
+  (copies of the sign-off decks of both settings run side by side on 2026-12-25). Steps of up to
+  5 ns instead of 2 ns saved another 7% and stopped one run, so they were not kept.
 - **Six times the fill-in at slow_cold.** Every run at slow_cold took up to twice as long as at
   the other corners, with the same number of iterations. The rusage of a start-up run there (its
   sign-off deck run by hand) showed 9,374 fill-in non-zeroes against 1,606 at typical, and 92 s of
@@ -269,17 +279,46 @@ that made them, and all of them come from schematic simulations unless they say 
   harmonic at 1, 15, 23 and 31 of 64, as the model's gain and pedestal give. The tracked drain of
   the switch holds 2.2 uV at 31/64, as the model's tracking gives. The rest is the summing nodes'
   own voltage at the sampling instant, -Vx/beta, 0.6 uV at 15/64 and 6.4 uV at 31/64. The DC
-  staircase cannot see it, because no current flows into Cs at a constant input, and a sine
-  tracked with the switch held on shows a harmonic there only while it settles, which decays to
-  under 1 uV. It comes from the sampling sequence itself, where each sampling phase starts from
-  the previous held value, and the model has no block simulation of it yet. hd3_agree stays open
-  in signoff/pending with its best figure. In the clean CI run of 2026-12-24 before the drivers
-  were drawn it was met at typical, slow_cold and fast_hot (0.04 to 2.27 dB) and missed at
+  staircase cannot see it, because no current flows into Cs at a constant input. The clean CI run
+  of 2026-12-24 met the row at typical, slow_cold and fast_hot (0.04 to 2.27 dB) and missed it at
   slow_hot (5.03 dB), see doc/attempts/hd3_agree_6.md. With the drawn drivers and the wire loads
-  between blocks, the later clean CI run reads 0.64, 3.00, 4.75 and 0.75 dB at typical,
-  slow_cold, slow_hot and fast_hot, so slow_cold sat on the limit. Since the slow_cold runs keep
-  the sparse solver's pivot order (top level, above), the transient's HD3 there lies 0.07 dB
-  higher and the difference reads 3.09 dB, so the row is missed at slow_cold too.
+  between blocks, the clean CI runs of 2026-12-25 read 0.64, 3.00 to 3.15, 4.75 to 4.87 and 0.75 dB
+  at typical, slow_cold, slow_hot and fast_hot. The entries below find the cause and mend the
+  model (doc/attempts/hd3_agree_7.md).
+- **The summing nodes' voltage follows VCM.** Hand runs of the coherent transient at slow_hot on
+  2026-12-25, the CI deck with the summing nodes, VCM and P1E saved, at 7, 15, 23, 27 and 31 of 64,
+  showed why no block simulation saw the term. While tracking, the sampling current Cs dVin/dt
+  flows through the summing-node switches into VCM, so the summing nodes stand x = a S apart
+  (a = 0.44 ns at slow_hot). The switches' resistance rises with VCM, and VCM carries a ripple at
+  twice the input frequency, because each sampling phase returns a charge to it that depends on
+  the square of the input when the phase starts and of the previous held output. Over 40 periods
+  of random levels and slopes, x = a S (1 + 2.35 dVcm/V) left 0.7 uV rms. With the transient's own
+  VCM, the term -x/beta brought the model within 0.6 to 1.5 dB of the transient at all five bins,
+  from 4.9 dB at 31/64. The ripple is 386 uV at 31/64 and 66 to 177 uV at the other bins, and its
+  phase turns with the bin, so the term changes sign between 23 and 31 of 64 and no function of
+  the slope alone can stand for it.
+- **A stiffer VCM divider leaves the ripple near Nyquist.** Four times the divider current (8 um
+  PMOS) cut the ripple at 15/64 from 66 to 8 uV but at 31/64 only from 386 to 342 uV (hand runs at
+  slow_hot), because near Nyquist it is set within each period by the charge that the summing
+  nodes bring back when they reconnect. The divider stays as it was and the model carries the term.
+- **VCM fitted on held levels alone missed half of the ripple near Nyquist.** A recursion of VCM
+  from one sampling instant to the next, driven by L^2, p^2 and L p (L the input when the phase
+  starts, p the previous held output) and fitted on isolated samples and random levels, gave 190
+  to 230 uV at 31/64 against 386 uV, while it matched 7 to 23 of 64. With 12 to 16 periods of a
+  sine near Nyquist in the fit, it gave 340 to 350 uV and kept 7, 15 and 23 of 64 within 20% at
+  slow_hot and slow_cold. The model's hold run therefore follows its staircase with an isolated
+  sample at +1 V and one at -1 V and with 16 periods of a sine at 61/128 of the clock, a frequency
+  that no comparison uses. The run takes 300 to 350 s instead of 130 to 150 s.
+- **The summing-node fit without the input's curvature read k twenty times high.** On that sine the
+  summing nodes lag the current by about 0.3 ns, which a fit of slope and slope times dVcm alone
+  took for VCM gain (17 ns/V with 186 uV rms left at slow_hot). With the second derivative of the
+  input as a third term, k is 0.81 ns/V with 0.6 uV rms left.
+- **The model's differential slope was the last side's.** The first cut of the term reused the
+  tracking loop's per-side slope, half of the differential one and of the opposite sign. The
+  known-answer test of the term (k D w / 4 over beta at 3f) failed by 6 dB and caught it.
+- **The sampling sequence's N side stayed at 2.15 V.** A slip in the negative input's PWL left
+  0.5 V of common-mode offset through the sequence, and the VCM fit's printed residual read 40 mV.
+  Both inputs now return to 1.65 V.
 
 ## CPU time
 
@@ -290,12 +329,19 @@ clone, pinned with `taskset -c 0,1`, must stay within 150 CPU-minutes (user plus
 | Revision | CPU time, user + system | Wall time on two cores | Verdict of the models configuration |
 |---|---|---|---|
 | drawn drivers, wire loads between blocks | 203 min | 102 min | SIGNOFF OPEN |
+| start-up at reltol 5e-3 with KLU, pivtol 1e-18, stability in two decks | 147.6 min | 74 min | SIGNOFF OPEN |
+
+The CPU time of this machine is not steady. The same start-up deck, with the same 56,288 Newton
+iterations, took 85.8 s on one idle core at 07:10 on 2026-12-25, 103.6 s at 09:27 and 124.0 s at
+10:59, and a fixed Python loop took between 0.54 s and 0.98 s within a minute. A pinned run can
+therefore read nearly half as much again as another of the same revision, and a figure close to
+the budget is no margin.
 
 The table below splits the CPU time of ngspice by bench. Both columns come from `.ci/setup` and
 `make test` on a clean clone, with each ngspice call timed by `/usr/bin/time` (the revision before
 on five cores, the validation run of 2026-12-25 on eight, whose slow_hot stability run stopped at
-its operating-point check before the nodesets went in). Busy cores inflate CPU time, so the two
-columns add up to more than the pinned runs.
+its operating-point check before the nodesets went in). Busy cores inflate CPU time, so both
+columns add up to more than a pinned run.
 
 | Runs | Before | After |
 |---|---|---|
@@ -310,13 +356,18 @@ columns add up to more than the pinned runs.
 | sampler and driver configurations | 65 s | 52 s |
 | every ngspice call | 13234 s | 8353 s |
 
-Three changes make the difference. The start-up runs calibrate at reltol 5e-3 with steps up to
+Four changes make the difference. The start-up runs calibrate at reltol 5e-3 with steps up to
 2 ns and the KLU solver, after a supply ramp at reltol 1e-4, and take 56,300 Newton iterations at
 typical instead of 94,700. The runs at slow_cold keep the sparse solver's first pivot order, which
 roughly halves the hold runs and the coherent transient there. The stability bench holds one copy
 of the circuit instead of two, and the common-mode loop while sampling, whose input does not follow
-the held level, runs once in stability_sampling instead of three times. Top level and benches,
-above, gives the failures met on the way.
+the held level, runs once in stability_sampling instead of three times. After the validation run,
+the hold, coherent-transient, on-resistance and tracking decks came to hold their static control
+pins through resistors instead of nine kit buffers, 36 of some 420 transistors. Run side by side
+on two idle cores, the hold run at typical took 165.5 s against 188.0 s with the buffers, with the
+same figures to 0.1 uV. In the model at typical it moved the transient's HD3 by 0.09 dB and the
+pedestal share, which lies near 1 uV, by 1.7 dB. Top level and benches, above, gives the failures
+met on the way.
 
 The plan's budget is 3 minutes of CPU for a whole-circuit transient of 5 us on one thread. In the
 validation run a start-up run (4.43 us) took 1.4 minutes and a hold run (2.52 us) 2.5 minutes,
