@@ -234,7 +234,7 @@ def sampling_periods(folder, env):
     holds = holds_in(time, record["clk"], env)
     opens = crossings(time, record["p1e"], 0.5, falling=True)
     rows = []
-    for (before, previous_end), (edge, end) in zip(holds, holds[1:]):
+    for (_, previous_end), (edge, _) in zip(holds, holds[1:]):
         if edge < STAIRCASE_END_S:
             continue
         after = opens[(opens > edge - 5e-9) & (opens < edge + 10e-9)]
@@ -293,7 +293,7 @@ def summing_fit(periods):
     shift = periods["vcm"][sloped] - periods["vcm"][sloped].mean()
     design = np.column_stack([np.ones(len(slope)), slope, periods["curvature"][sloped], slope * shift])
 
-    # scale the columns alike, because slope and curvature lie twenty decades apart
+    # scale the columns alike, because they span fourteen decades
     scale = np.sqrt(np.mean(design ** 2, axis=0))
     if np.any(scale == 0):
         raise MeasurementError("a column of the summing-node fit is zero throughout")

@@ -42,9 +42,10 @@ def staircase():
 
 
 def model_blocks(folder, vddl):
-    hold = bench.held_levels(folder / "hold", {"SIGNOFF_VDDL": str(vddl)})
+    env = {"SIGNOFF_VDDL": str(vddl)}
+    hold = bench.held_levels(folder / "hold", env)
     names = ["gain", "ron", "tracking", "noise_sampling", "noise_hold"]
-    return bench.assemble(hold, {name: folder / name for name in names},
+    return bench.assemble(hold, bench.sampling_blocks(folder / "hold", env), {name: folder / name for name in names},
                           {name: (folder / name / "run.log").read_text() for name in names})
 
 

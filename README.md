@@ -34,8 +34,8 @@ noise in the SNR is an estimate from .noise, and the SNR includes 2 ps rms of cl
 | Settling error 40 ns after the hold edge, 2 V steps | 1 mV | 0.0021 mV at slow_cold | schematic |
 | Input-dependent pedestal | 0.5 mV | 0.092 mV at fast_hot | schematic |
 | Offset after calibration, 8 mismatch seeds a corner | +-1.5 mV | 0.389 mV at slow_hot, seed 6 | schematic |
-| First valid sample after reset release | 5 us | 3.876 us at slow_hot | schematic |
-| SFDR | 66 dB | 102.6 dB at slow_hot | model |
+| First valid sample after reset release | 5 us | 3.876 us at slow_cold | schematic |
+| SFDR | 66 dB | 98.7 dB at slow_hot | model |
 | SNR | 68 dB | 69.9 dB at fast_hot | model with .noise estimate |
 | Power at typical, 3.3 V, 10 MS/s | 8 mW | 3.85 mW | schematic |
 | Input switch on-resistance, 1.15 to 2.15 V | 200 ohm | 129.4 ohm at slow_hot | extracted sampler and drivers |
@@ -46,12 +46,15 @@ noise in the SNR is an estimate from .noise, and the SNR includes 2 ps rms of cl
 | OTA gain at the ends of the swing (project row) | 70 dB | 74.0 dB at slow_hot | schematic |
 | Largest VGS, VGD or VDS of the input switches and drivers (project row) | 3.6 V | 3.69 V at fast_hot, unmet | schematic |
 | Gate drive at the end of tracking, main and dummy drivers | 2.4 V | 2.54 V and 2.44 V at slow_hot | extracted drivers |
-| Model HD3 against the 64-sample transient at 31/64 of the clock | 3 dB | 4.75 dB at slow_hot and 3.09 dB at slow_cold, unmet; 0.64 and 0.75 dB at typical and fast_hot | model and schematic |
+| Model HD3 against the 64-sample transient at 31/64 of the clock | 3 dB | 2.14 dB at slow_cold; 0.26, 1.69 and 1.77 dB at typical, slow_hot and fast_hot | model and schematic |
 | Calibration logic bench failures, reset unknowns | 0 | 0 | RTL |
 | Calibration logic flow: route violations, slack slow and fast | 0, 0 ns, 0 ns | 0, 0.540 ns, 0.198 ns | OpenROAD, kit Liberty |
 | Calibration logic flow: slew, capacitance and fanout violations, unconstrained endpoints | 0 | 0 | OpenROAD, kit Liberty |
 
-The two unmet rows are listed in signoff/pending with their analysis.
+The model's HD3 holds within 3 dB of the transient at 16 of the 17 pairs of input frequency and corner
+that `make hd3-frequencies` compared on 2026-12-25 (doc/attempts/hd3_frequencies.md), and lies
+3.69 dB under it at 7/64 of the clock at typical. That miss and the unmet row are listed in
+signoff/pending with their analysis.
 
 ## Getting started
 

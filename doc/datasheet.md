@@ -63,8 +63,8 @@ noise analysis, and the SNR includes 2 ps rms of jitter on the sampling edge.
 | Settling error 40 ns after the hold edge, 2 V steps | 1 mV | 0.0010 mV | 0.0021 mV | slow_cold | CI |
 | Input-dependent pedestal | 0.5 mV | 0.035 mV | 0.092 mV | fast_hot | CI |
 | Offset after calibration, 8 mismatch seeds a corner | +-1.5 mV | 0.150 mV | 0.389 mV | slow_hot, seed 6 | CI |
-| First valid sample after reset release | 5 us | 3.876 us | 3.876 us | slow_hot | CI |
-| SFDR, 2 Vpp at 4.998 MHz, model | 66 dB | 108.9 dB | 102.6 dB | slow_hot | CI |
+| First valid sample after reset release | 5 us | 3.876 us | 3.876 us | slow_cold | CI |
+| SFDR, 2 Vpp at 4.998 MHz, model | 66 dB | 108.0 dB | 98.7 dB | slow_hot | CI |
 | SNR, same input, model with .noise estimate and 2 ps of jitter | 68 dB | 71.1 dB | 69.9 dB | fast_hot | CI |
 | Power at 3.3 V, 10 MS/s | 8 mW | 3.85 mW | | typical only | CI |
 | Input switch on-resistance, 1.15 to 2.15 V, extracted sampler and drivers | 200 ohm | 89.5 ohm | 129.4 ohm | slow_hot | CI, signoff/sampler.toml |
@@ -78,7 +78,7 @@ noise analysis, and the SNR includes 2 ps rms of jitter on the sampling edge.
 | Gate drive of the dummy switch driver | 2.4 V | 2.62 V | 2.44 V | slow_hot | CI, signoff/boot_drv_dummy.toml |
 | Hold-loop unity-gain frequency | | 140 MHz | 110 MHz | slow_hot | CI |
 | Slewing time of a 2 V step | | 5.1 ns | 6.2 ns | slow_cold | CI |
-| Model HD3 against the 64-sample transient at 31/64 of the clock | 3 dB | 0.64 dB | 4.75 dB | slow_hot, unmet | CI |
+| Model HD3 against the 64-sample transient at 31/64 of the clock | 3 dB | 0.26 dB | 2.14 dB | slow_cold | CI |
 
 The transient benches load each output with a SAR converter's 1 pF sampling capacitor, which is
 connected through kit switches only in hold and keeps the previous sample while CLK is high, so
@@ -112,18 +112,27 @@ for the gate oxide.
 ## Linearity and noise
 
 The model splits the third harmonic at 4.998 MHz into its mechanisms, each taken alone. No single
-one dominates. The switch's tracking is the largest at typical and fast_hot, the input's loading
-through the source at slow_cold, and the OTA's gain at slow_hot, which sets the worst SFDR. The
-mechanisms add nearly in phase, so the total lies 2.6 to 6.4 dB above the largest of them.
+one dominates. The switch's tracking and the OTA's gain are the largest at typical, the switch's
+tracking at fast_hot, the summing nodes' voltage at the sampling instant at slow_cold, and that
+voltage and the OTA's gain together at slow_hot, which sets the worst SFDR.
 
 | Mechanism, HD3 alone (dBc) | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | Input loading through the 50 ohm source, Rs Cin(vin) | -118.8 | -111.8 | -116.6 | -117.3 |
 | Switch tracking, Ron(vin) Cs(vin) | -114.0 | -112.9 | -118.1 | -111.2 |
 | OTA gain over the swing | -114.2 | -114.3 | -105.2 | -113.9 |
-| Charge error (pedestal) | -121.7 | -125.8 | -115.1 | -127.2 |
-| Settling left at the end of the hold | -124.8 | -120.5 | -127.3 | -120.8 |
-| All together, SFDR | 108.9 dB | 105.3 dB | 102.6 dB | 106.3 dB |
+| Charge error (pedestal) | -123.9 | -129.8 | -115.1 | -129.7 |
+| Settling left at the end of the hold | -124.8 | -120.6 | -127.3 | -120.8 |
+| Summing nodes' voltage at the sampling instant, k S dVcm | -123.9 | -109.0 | -105.8 | -126.8 |
+| All together, SFDR | 108.0 dB | 102.9 dB | 98.7 dB | 105.1 dB |
+
+The last mechanism comes from the sampling phase. The sampling current flows through the
+summing-node switches into VCM, so the summing nodes stand k S dVcm apart when P1E opens, with S
+the input slope and dVcm the VCM ripple at that instant, which follows the input when each phase
+starts and the previous held output. The model bench fits k (0.26 to 0.81 ns/V over the corners)
+and a recursion of VCM from one sampling instant to the next on a sampling sequence at the end of
+its hold run (doc/attempts/hd3_agree_7.md). The term grows toward Nyquist, where the ripple sums
+the charge of many periods.
 
 The 64-sample coherent transient (31/64 of the clock) checks the model on transistors. Its record
 starts at 2.8 us, once the bias and the output common mode have settled, and its even bins, which
@@ -131,21 +140,23 @@ the mirror-image circuit leaves empty, give its numerical floor.
 
 | Corner | Model HD3 (dBc) | Transient HD3 (dBc) | Transient floor (dBc) | Difference (dB) |
 |---|---|---|---|---|
-| typical | -109.1 | -108.5 | -140.6 | 0.64 |
-| slow_cold | -105.6 | -102.5 | -137.9 | 3.09 |
-| slow_hot | -102.7 | -97.9 | -130.3 | 4.75 |
-| fast_hot | -106.5 | -107.2 | -134.6 | 0.75 |
+| typical | -108.6 | -108.4 | -137.4 | 0.26 |
+| slow_cold | -104.5 | -102.3 | -136.4 | 2.14 |
+| slow_hot | -99.6 | -97.9 | -136.4 | 1.69 |
+| fast_hot | -105.5 | -107.3 | -134.4 | 1.77 |
 
-The agreement is missed at slow_hot and, by 0.09 dB, at slow_cold. There the transient carries
-a share that the model lacks, the summing nodes' own voltage when P1E opens, which grows steeply
-toward Nyquist (design notes, HD3 agreement). The row is printed as unmet in signoff/pending, with
-six recorded attempts in doc/attempts/. At slow_cold the difference read 3.00 dB until the
-simulations there kept the sparse solver's pivot order (design notes, top level), which moved the
-transient's HD3 by 0.07 dB. `make hd3-tolerance` ran the record at reltol 1e-5 and 1e-6 on
-2026-12-24, on the revision before the drivers were drawn and the wire loads were added
-(doc/attempts/hd3_tolerance.md), and has not been run on this one. There, at typical, the record
-at the CI tolerance lay 0.6 dB from the 1e-6 reference, with an error of -128.6 dBc at the
-third-harmonic bin. At slow_hot the 1e-6 run stopped, and the CI tolerance lay 0.1 dB from 1e-5.
+The agreement is met at every corner. `make hd3-frequencies` compared the model with the same
+transient at 7, 15, 23, 27 and 31 of 64 of the clock at every corner on 2026-12-25
+(doc/attempts/hd3_frequencies.md). It agreed within 3 dB at 16 of the 17 bins that stand clear of
+their floor, and lay 3.69 dB under the transient at 7/64 at typical, where the model's static
+terms, taken from a staircase with large steps, miss a dependence of the hold on the previous
+sample (doc/attempts/hd3_agree_7.md). That miss is listed in signoff/pending.
+
+`make hd3-tolerance` ran the record at reltol 1e-5 and 1e-6 on 2026-12-24, on the revision before
+the drivers were drawn and the wire loads were added (doc/attempts/hd3_tolerance.md), and has not
+been run on this one. There, at typical, the record at the CI tolerance lay 0.6 dB from the 1e-6
+reference, with an error of -128.6 dBc at the third-harmonic bin. At slow_hot the 1e-6 run
+stopped, and the CI tolerance lay 0.1 dB from 1e-5.
 
 SNR against clock jitter at 4.998 MHz, from the model in the CI run:
 

@@ -319,6 +319,17 @@ that made them, and all of them come from schematic simulations unless they say 
 - **The sampling sequence's N side stayed at 2.15 V.** A slip in the negative input's PWL left
   0.5 V of common-mode offset through the sequence, and the VCM fit's printed residual read 40 mV.
   Both inputs now return to 1.65 V.
+- **Static terms that depend on the order of the held levels.** With the term, `make
+  hd3-frequencies` of 2026-12-25 found the model 3.69 dB under the transient at 7/64 at typical
+  and 2.59 dB under it at 15/64, and 0.6 to 2.5 dB under it at 7/64 at the other corners, while
+  near Nyquist it agrees within 2.2 dB. At low frequencies the harmonic is static, and the model
+  takes its static terms from a staircase whose levels alternate in sign. The same hold run at
+  typical with the levels in ascending order (a hand run) gave -2.85 uV of static third harmonic
+  instead of -1.89 uV, and held errors up to 28 uV apart at full scale, nearly in proportion to
+  the level, while the summing nodes at the end of the hold agreed within 2 uV. The frozen charge,
+  not the OTA's gain, depends on the previous held levels, and the summing nodes' common mode in
+  hold differs by up to 4 mV between the orders. The cause is not found, the model does not carry
+  it, and the miss at 7/64 is listed in signoff/pending.
 
 ## CPU time
 
@@ -330,6 +341,8 @@ clone, pinned with `taskset -c 0,1`, must stay within 150 CPU-minutes (user plus
 |---|---|---|---|
 | drawn drivers, wire loads between blocks | 203 min | 102 min | SIGNOFF OPEN |
 | start-up at reltol 5e-3 with KLU, pivtol 1e-18, stability in two decks | 147.6 min | 74 min | SIGNOFF OPEN |
+| control pins held through resistors (44c88f1) | 168 min | not recorded | SIGNOFF OPEN |
+| summing-node term in the model, start-up at trtol 5, coarser gain bisection | 134.5 min | 70 min | SIGNOFF FAIL, because the pending row of hd3_agree no longer covered a failure |
 
 The CPU time of this machine is not steady. The same start-up deck, with the same 56,288 Newton
 iterations, took 85.8 s on one idle core at 07:10 on 2026-12-25, 103.6 s at 09:27 and 124.0 s at
@@ -368,6 +381,13 @@ on two idle cores, the hold run at typical took 165.5 s against 188.0 s with the
 same figures to 0.1 uV. In the model at typical it moved the transient's HD3 by 0.09 dB and the
 pedestal share, which lies near 1 uV, by 1.7 dB. Top level and benches, above, gives the failures
 met on the way.
+
+The summing-node term adds a sampling sequence to the model's hold run, which now runs to 5.32 us
+instead of 2.52 us. In the first CI run of the term it took 305 to 333 s of CPU against 130 to
+150 s before, in each of the four model runs, in the model_blocks run at typical and in the
+planted fault that reruns it. The start-up runs at trtol 5 pay for it with 63% of their former CPU
+time (top level and benches, above), and the gain deck's bisections, cut from 32 to 26 and 20
+halvings, took 21 to 35 s instead of 33 to 47 s.
 
 The plan's budget is 3 minutes of CPU for a whole-circuit transient of 5 us on one thread. In the
 validation run a start-up run (4.43 us) took 1.4 minutes and a hold run (2.52 us) 2.5 minutes,

@@ -60,8 +60,47 @@ and stays within 20% at 7, 15 and 23 of 64 (hand runs at slow_hot and slow_cold)
 
 ## Results
 
-RESULTS
+From the clean-clone CI run of 2026-12-25 with the term (build/signoff/jewelholdfront/report.json
+and the model bench's log at each corner), schematic blocks with the sampler and its drivers
+extracted.
+
+| Corner | k (ns/V) | Largest VCM pole | VCM fit rms (uV) | Term alone at 4.998 MHz (dBc) | Model HD3 (dBc) | Transient HD3 (dBc) | Floor (dBc) | Difference (dB) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 0.26 | 0.51 | 2.2 | -123.9 | -108.64 | -108.38 | -137.35 | 0.26 |
+| slow_cold | 0.68 | 0.50 | 3.3 | -109.0 | -104.46 | -102.32 | -136.39 | 2.14 |
+| slow_hot | 0.81 | 0.49 | 3.9 | -105.8 | -99.57 | -97.88 | -136.37 | 1.69 |
+| fast_hot | 0.30 | 0.48 | 1.7 | -126.8 | -105.48 | -107.26 | -134.43 | 1.77 |
+
+The row is met at every corner, and signoff/pending no longer lists it. The term lowers the SFDR
+at slow_hot from 102.6 to 98.7 dB, still 32 dB over its limit.
+
+`make hd3-frequencies` ran the model and the transient at 7, 15, 23, 27 and 31 of 64 at every
+corner on 2026-12-25 (doc/attempts/hd3_frequencies.md). Of the 20 bins, 17 stand 20 dB or more
+over the transient's floor, and 16 of those agree within 3 dB: slow_hot within 1.7 dB, fast_hot
+within 1.8 dB, slow_cold within 2.5 dB. At typical the model lies 3.69 dB under the transient at
+7/64 and 2.59 dB under it at 15/64, and agrees within 0.3 dB at 23/64 and 31/64. The floor rises
+to 13 to 19 dB under the harmonic at 27/64 (typical, slow_cold) and 23/64 (slow_cold), where the
+harmonic itself is smallest, so those three are not compared. The miss at 7/64 stays open in
+signoff/pending.
 
 ## What is left
 
-LEFT
+The term closes the gap that grew toward Nyquist. What remains is spread over every bin and shows
+in the phase of the harmonic rather than in its size. In hand runs of the transient at typical and
+fast_hot (2026-12-25, the model's blocks from `signoff sim` of this revision), the transient's
+third harmonic lies almost in phase with a static cubic at every bin (-3.41 + 0.09j uV at 15/64
+and -3.79 - 0.37j uV at 31/64 at typical), while the model's tracking puts 1.5 to 4 uV in
+quadrature that grows with the frequency, and the model's part in phase is 1.2 to 1.9 uV short at
+every corner. At typical the two leave the model 2.6 dB under the transient at 15/64 and 3.7 dB
+under it at 7/64. The tracking deck and the on-resistance deck drive one side only, which may
+explain the first. The second shows in the hold itself.
+
+The model's hold run at typical, with the staircase's levels in ascending order instead of
+alternating in sign (a hand run on 2026-12-25), gave a static third harmonic of -2.85 uV instead
+of -1.89 uV. The held error of the same level differs by up to 28 uV between the two orders,
+nearly in proportion to the level, while the summing nodes at the end of the hold agree within
+2 uV, so the difference lies in the frozen charge and not in the OTA's gain. The summing nodes'
+common mode in hold differs by up to 4 mV between the orders. A slow sine, whose previous sample
+lies close to the present one, meets the ascending case, and the model, which takes its static
+terms from the alternating staircase only, falls short at low frequencies. No block simulation of
+the model measures that dependence on the order yet.
