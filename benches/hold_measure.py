@@ -1,5 +1,6 @@
 """Held error, settling and pedestal of the hold staircase"""
 
+import argparse
 import math
 import os
 import sys
@@ -136,6 +137,7 @@ def main():
 
 
 if __name__ == "__main__":
+    argparse.ArgumentParser(description=__doc__ + ", from hold.dat in $SIGNOFF_DIR").parse_args()
     try:
         main()
     except (MeasurementError, KeyError) as error:

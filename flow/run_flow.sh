@@ -1,6 +1,10 @@
 #!/bin/bash
 # Stock OpenROAD flow on cal_sar
 
+case "${1:-}" in
+  -h|--help) echo "usage: flow/run_flow.sh -- run the OpenROAD flow on cal_sar in build/flow and check its reports"; exit 0 ;;
+esac
+
 set -u -o pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow

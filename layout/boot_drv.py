@@ -1,6 +1,6 @@
 """Bootstrap gate driver layout"""
 
-import sys
+import argparse
 from pathlib import Path
 
 import klayout.db as db
@@ -221,7 +221,9 @@ def draw(output):
 
 
 def main():
-    outputs = [Path(argument) for argument in sys.argv[1:]]
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("outputs", nargs="*", type=Path, help="GDS files to write, each named after its cell")
+    outputs = parser.parse_args().outputs
     for output in outputs or [ROOT / f"build/gds/{name}.gds" for name in CELLS]:
         draw(output)
 

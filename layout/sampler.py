@@ -1,6 +1,6 @@
 """Sampler layout"""
 
-import sys
+import argparse
 from pathlib import Path
 
 import klayout.db as db
@@ -8,7 +8,7 @@ import klayout.db as db
 from kit import box, label, place, tap_ring
 
 ROOT = Path(__file__).resolve().parent.parent
-OUTPUT = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/sampler.gds"
+DEFAULT_OUTPUT = ROOT / "build/gds/sampler.gds"
 
 
 # Device pitch of the PCells, in um
@@ -84,7 +84,7 @@ def capacitor(half):
     box(half, "TopMetal1", centre - 1.0, y - 2.4, centre + 1.0, y + 0.5)
 
 
-def main():
+def main(output=DEFAULT_OUTPUT):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("sampler")
@@ -109,11 +109,13 @@ def main():
         label(top, stem + "N", layer, AXIS - x, y)
     label(top, "VSS", "Metal1", 0.0, (RING[1] + RING[3]) / 2)
 
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
     area = top.dbbox().width() * top.dbbox().height()
-    print(f"sampler.py: wrote {OUTPUT}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um, {area:.0f} um2")
+    print(f"sampler.py: wrote {output}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um, {area:.0f} um2")
 
 
 if __name__ == "__main__":
-    main()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("output", nargs="?", type=Path, default=DEFAULT_OUTPUT, help="GDS file to write")
+    main(parser.parse_args().output)

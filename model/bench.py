@@ -1,5 +1,6 @@
 """Model bench: block simulations at one corner, the error model, and the coherent transient"""
 
+import argparse
 import math
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -44,6 +45,11 @@ GAIN_TOLERANCE_DB = 1.0
 
 # The model's hold run holds the staircase before this instant and the sampling sequence after it.
 STAIRCASE_END_S = 2.5e-6
+
+# The isolated samples lie between the staircase and the sine, which starts at 3.7 us; a zero
+# level is one within 1 mV of zero.
+SEQUENCE_SINE_S = 3.65e-6
+ZERO_LEVEL = 1e-3
 
 # The summing nodes are read this long before P1E falls through half of AVDD, once its switches
 # carry no more than the sampling current, and the slope and curvature of the input over this
@@ -147,25 +153,29 @@ def on_resistance(folder):
 def tracking(folder, ron_axis, ron):
     """The capacitances that the source and the switch charge, against the input, from the fast ramps.
 
-    Each ramp gives Cin = (Vsource - Vin)/(Rs S) and Cs = (Vin - Vap)/(Ron S) at every level, with S
-    its signed slope. The rising and the falling ramp are averaged, which cancels any static offset.
+    Each ramp of each side gives Cin = (Vsource - Vin)/(Rs S) and Cs = (Vin - Vap)/(Ron S) at every
+    level, with S its signed slope. The P side rises while the N side falls, and then the other way
+    round. The four ramps are averaged, which cancels any static offset.
     """
-    record = read_wrdata(folder / "tracking.dat", ["source", "vin", "ap"])
+    record = read_wrdata(folder / "tracking.dat", ["source_p", "vin_p", "ap", "source_n", "vin_n", "an"])
     axis = np.linspace(1.05, 2.35, 53)
     found = []
-    for (start, stop), rising in (((600e-9, 700e-9), True), ((800e-9, 900e-9), False)):
-        ramp = (record["time"] > start) & (record["time"] < stop) & (record["source"] > 1.0) & (record["source"] < 2.38)
-        vin = record["vin"][ramp]
-        if np.count_nonzero(ramp) < 20 or not (np.all(np.diff(vin) > 0) or np.all(np.diff(vin) < 0)):
-            raise MeasurementError(f"the tracking ramp from {start * 1e9:.0f} ns is missing or not monotonic")
-        slope = np.polyfit(record["time"][ramp], record["source"][ramp], 1)[0]
-        if (slope > 0) != rising:
-            raise MeasurementError(f"the tracking ramp from {start * 1e9:.0f} ns does not {'rise' if rising else 'fall'}")
-        order = np.argsort(vin)
-        source_lag = np.interp(axis, vin[order], (record["source"][ramp] - vin)[order])
-        switch_lag = np.interp(axis, vin[order], (vin - record["ap"][ramp])[order])
-        found.append((source_lag / (SOURCE_OHM * slope), switch_lag / (np.interp(axis, ron_axis, ron) * slope)))
-    return axis, (found[0][0] + found[1][0]) / 2, (found[0][1] + found[1][1]) / 2
+    for side, plate, rises_first in (("p", "ap", True), ("n", "an", False)):
+        source_wave, vin_wave = record[f"source_{side}"], record[f"vin_{side}"]
+        for (start, stop), rising in (((600e-9, 700e-9), rises_first), ((800e-9, 900e-9), not rises_first)):
+            ramp = (record["time"] > start) & (record["time"] < stop) & (source_wave > 1.0) & (source_wave < 2.38)
+            vin = vin_wave[ramp]
+            name = f"the tracking ramp of the {side.upper()} side from {start * 1e9:.0f} ns"
+            if np.count_nonzero(ramp) < 20 or not (np.all(np.diff(vin) > 0) or np.all(np.diff(vin) < 0)):
+                raise MeasurementError(f"{name} is missing or not monotonic")
+            slope = np.polyfit(record["time"][ramp], source_wave[ramp], 1)[0]
+            if (slope > 0) != rising:
+                raise MeasurementError(f"{name} does not {'rise' if rising else 'fall'}")
+            order = np.argsort(vin)
+            source_lag = np.interp(axis, vin[order], (source_wave[ramp] - vin)[order])
+            switch_lag = np.interp(axis, vin[order], (vin - record[plate][ramp])[order])
+            found.append((source_lag / (SOURCE_OHM * slope), switch_lag / (np.interp(axis, ron_axis, ron) * slope)))
+    return axis, np.mean([lag[0] for lag in found], axis=0), np.mean([lag[1] for lag in found], axis=0)
 
 
 def transfer(folder):
@@ -179,14 +189,43 @@ def gain_table(vid, vod):
     return axis, chord_gain(vid, vod, axis)
 
 
+def feedthrough(record, holds):
+    """The held output's change per volt of input change after the sampling instant.
+
+    From the holds at a zero level after the staircase: out = c + f (Vin(end) - Vin(edge)), where
+    the input steps to the next isolated sample within some of them. Returns f in V/V.
+    """
+    time = record["time"]
+    rows = []
+    for edge, end in holds:
+        if STAIRCASE_END_S < edge < SEQUENCE_SINE_S and abs(value_at(time, record["vin"], edge)) < ZERO_LEVEL:
+            rows.append((value_at(time, record["vin"], end) - value_at(time, record["vin"], edge),
+                         value_at(time, record["out"], end)))
+    steps = np.array([row[0] for row in rows])
+    if np.count_nonzero(np.abs(steps) > 0.5) < 2 or np.count_nonzero(np.abs(steps) < ZERO_LEVEL) < 2:
+        raise MeasurementError("the hold record needs two zero-level holds with an input step of 0.5 V or more "
+                               "and two without one")
+    design = np.column_stack([np.ones(len(steps)), steps])
+    found, *_ = np.linalg.lstsq(design, np.array([row[1] for row in rows]), rcond=None)
+    return float(found[1])
+
+
 def held_levels(folder, env):
-    """The hold staircase, with every figure of a repeated level averaged over its holds."""
+    """The hold staircase, with every figure of a repeated level averaged over its holds.
+
+    Each level of the staircase is set within the hold before its own sample, so the held output
+    there carries the feedthrough of the step, which the pedestal gives back.
+    """
     record = read_wrdata(folder / "hold.dat", HOLD_COLUMNS)
     time = record["time"]
-    holds = [hold for hold in holds_in(time, record["clk"], env) if hold[0] < STAIRCASE_END_S]
+    every = holds_in(time, record["clk"], env)
+    holds = [hold for hold in every if hold[0] < STAIRCASE_END_S]
     if len(holds) < 12:
         raise MeasurementError(f"the hold record holds {len(holds)} holds, the staircase needs 12 or more")
     result = hold_figures(record, holds, [value_at(time, record["vin"], edge) for edge, _ in holds])
+    result["feedthrough"] = feedthrough(record, every)
+    for row, (_, end) in zip(result["rows"], holds):
+        row["pedestal"] -= result["feedthrough"] * (value_at(time, record["vin"], end) - row["level"])
     groups = {}
     for row in result["rows"]:
         groups.setdefault(round(row["level"], 4), []).append(row)
@@ -342,7 +381,7 @@ def assemble(hold, sampling, folders, logs):
                   gain_out=gain_axis, gain=gain, pedestal_in=levels["level"], pedestal=levels["pedestal"],
                   settle_in=levels["level"], settle=settling_left(levels, hold["beta"], vid, vod), beta=hold["beta"],
                   noise_sampling=noise("noise_sampling", logs["noise_sampling"]),
-                  noise_hold=noise("noise_hold", logs["noise_hold"]),
+                  noise_hold=noise("noise_hold", logs["noise_hold"]), feedthrough=hold["feedthrough"],
                   vcm_feedback=sampling["feedback"], vcm_drive=sampling["drive"], summing_gain=sampling["summing_gain"])
 
 
@@ -401,6 +440,7 @@ def main(transient=True):
     print(f"c_input_spread_ff = {np.ptp(blocks.c_input) * 1e15:.3f}")
     print(f"c_sampling_pf = {np.mean(blocks.c_sampling) * 1e12:.4f}")
     print(f"c_sampling_spread_ff = {np.ptp(blocks.c_sampling) * 1e15:.3f}")
+    print(f"feedthrough_uv_per_v = {blocks.feedthrough * 1e6:.3f}")
     print(f"pedestal_fit_rms_uv = {fit_residual(levels['level'], levels['pedestal']) * 1e6:.3f}")
     print(f"settle_spread_uv = {np.ptp(blocks.settle) * 1e6:.3f}")
     print(f"settle_fit_rms_uv = {fit_residual(levels['level'], blocks.settle) * 1e6:.3f}")
@@ -438,8 +478,11 @@ def main(transient=True):
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__ + ", in the sign-off environment")
+    parser.add_argument("--no-transient", action="store_true", help="leave out the coherent transient")
+    arguments = parser.parse_args()
     try:
-        main(transient="--no-transient" not in sys.argv[1:])
+        main(transient=not arguments.no_transient)
     except (SimulationError, MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,6 @@
 """Model against the coherent transient at several input frequencies"""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -41,6 +42,7 @@ def main():
 
 
 if __name__ == "__main__":
+    argparse.ArgumentParser(description=__doc__ + ", in the sign-off environment").parse_args()
     try:
         main()
     except (SimulationError, MeasurementError, OSError) as error:

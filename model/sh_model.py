@@ -16,6 +16,9 @@ AMPLITUDE = 1.0  # differential peak, 2 Vpp
 # 2 ns after the clock rises, which is where the plates see the input.
 PHASE_LEAD_S = 1 / (2 * CLOCK_HZ) - 2e-9
 
+# The benches read the held output 1 ns before the clock rises again, at the end of the hold.
+HOLD_END_S = 1 / (2 * CLOCK_HZ) - 1e-9
+
 # The clock jitter that snr_db assumes, rms at the sampling edge (clock source and clock path).
 JITTER_S = 2e-12
 JITTER_SWEEP_S = (0.0, 1e-12, 2e-12, 5e-12, 10e-12)
@@ -39,6 +42,8 @@ class Blocks:
     output), the VCM shift of that period and of the next, a 3 x 2 array.
     summing_gain: the summing nodes' differential voltage at the sampling instant per unit of input
     slope and VCM shift, in s/V.
+    feedthrough: the held output's change per volt that the input moves after the sampling
+    instant, through the open switches, in V/V.
     """
     ron_input: np.ndarray
     ron_ohm: np.ndarray
@@ -57,6 +62,7 @@ class Blocks:
     vcm_feedback: tuple = (0.0, 0.0)
     vcm_drive: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros((3, 2)))
     summing_gain: float = 0.0
+    feedthrough: float = 0.0
 
     def check(self):
         for name in ("ron_input", "track_input", "gain_out", "pedestal_in", "settle_in"):
@@ -141,7 +147,10 @@ def held_samples(blocks, points, signal_bin):
         ripple = vcm_ripple(blocks, start, np.roll(held, 1))
         frozen = blocks.summing_gain * rate * ripple
         held = divide(blocks, charged - frozen / blocks.beta)
-    return held
+
+    # the input couples into the held output through the open switches until the end of the hold
+    moved = AMPLITUDE * (np.sin(omega * (instant + HOLD_END_S)) - np.sin(omega * instant))
+    return held + blocks.feedthrough * moved
 
 
 def divide(blocks, charged):
@@ -162,7 +171,8 @@ def alone(blocks, mechanism):
 
     source is the input's loading through the source resistance, Rs Cin(vin), and ron the switch's
     tracking, Ron(vin) Cs(vin). A constant table stands for an ideal one, because it only delays.
-    sampling is the summing nodes' voltage at the sampling instant, from the VCM ripple.
+    sampling is the summing nodes' voltage at the sampling instant, from the VCM ripple. pedestal
+    holds the hold's feedthrough beside the charge error, because both act after the sampling instant.
     """
     if mechanism not in MECHANISMS:
         raise MeasurementError(f"no mechanism {mechanism}")
@@ -171,7 +181,7 @@ def alone(blocks, mechanism):
         "source": {"c_input": flat(blocks.c_input)},
         "ron": {"ron_ohm": flat(blocks.ron_ohm), "c_sampling": flat(blocks.c_sampling)},
         "gain": {"gain": np.full_like(blocks.gain, 1e12)},
-        "pedestal": {"pedestal": np.zeros_like(blocks.pedestal)},
+        "pedestal": {"pedestal": np.zeros_like(blocks.pedestal), "feedthrough": 0.0},
         "settle": {"settle": np.zeros_like(blocks.settle)},
         "sampling": {"summing_gain": 0.0},
     }

@@ -1,5 +1,6 @@
 """Coherent transient against the tolerance of its record"""
 
+import argparse
 import math
 import os
 import sys
@@ -64,6 +65,7 @@ def main():
 
 
 if __name__ == "__main__":
+    argparse.ArgumentParser(description=__doc__ + ", in the sign-off environment").parse_args()
     try:
         main()
     except (SimulationError, MeasurementError, OSError) as error:

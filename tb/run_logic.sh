@@ -1,6 +1,10 @@
 #!/bin/bash
 # Calibration logic benches
 
+case "${1:-}" in
+  -h|--help) echo "usage: tb/run_logic.sh -- lint, build and run the calibration logic benches in build/logic"; exit 0 ;;
+esac
+
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$root/build/logic

@@ -1,5 +1,6 @@
 """Tests of the error model and the model bench's readers against cases with a known answer"""
 
+import dataclasses
 import math
 
 import numpy as np
@@ -7,7 +8,7 @@ import pytest
 
 from model import bench, tolerance
 from model.measure import MeasurementError, harmonic_dbc
-from model.sh_model import PHASE_LEAD_S, Blocks, figures, held_samples, vcm_ripple
+from model.sh_model import PHASE_LEAD_S, Blocks, alone, figures, held_samples, vcm_ripple
 
 OMEGA_SHORT = 2 * math.pi * 10e6 * 31 / 64
 OMEGA_LONG = 2 * math.pi * 10e6 * 2047 / 4096
@@ -121,6 +122,27 @@ def test_vcm_ripple_times_the_slope_gives_its_third_harmonic():
         result = held_samples(blocks(vcm_drive=previous_squared(1e-2), summing_gain=1e-9), 64, signal_bin)
         expected = 20 * math.log10(1e-9 * 1e-2 * omega / (4 * 0.8))
         assert harmonic_dbc(result, signal_bin, 3) == pytest.approx(expected, abs=0.1)
+
+
+def test_feedthrough_adds_the_input_moved_until_the_end_of_the_hold():
+    quiet = held_samples(blocks(), 64, 7)
+    coupled = held_samples(dataclasses.replace(blocks(), feedthrough=-2e-5), 64, 7)
+    instant = np.arange(64) / 10e6
+    omega = 2 * math.pi * 10e6 * 7 / 64
+    moved = np.sin(omega * (instant + 49e-9)) - np.sin(omega * instant)
+    assert coupled - quiet == pytest.approx(-2e-5 * moved, abs=1e-12)
+
+    # linear: it leaves a third harmonic as it finds it
+    cubic = blocks(pedestal=lambda v: CUBIC * v ** 3)
+    plain = harmonic_dbc(held_samples(cubic, 64, 7), 7, 3)
+    assert harmonic_dbc(held_samples(dataclasses.replace(cubic, feedthrough=-2e-5), 64, 7), 7, 3) == \
+        pytest.approx(plain, abs=0.01)
+
+
+def test_feedthrough_belongs_to_the_pedestal_mechanism():
+    coupled = dataclasses.replace(blocks(), feedthrough=-2e-5)
+    assert alone(coupled, "pedestal").feedthrough == -2e-5
+    assert alone(coupled, "gain").feedthrough == 0.0
 
 
 def test_summing_node_voltage_leaves_the_output_with_the_sign_of_a_charge_taken_from_the_sample():
@@ -266,6 +288,56 @@ def test_hold_reader_refuses_a_short_staircase(tmp_path):
         bench.held_levels(tmp_path, {"SIGNOFF_VDDL": "1.2"})
 
 
+STAIRCASE = [1.0, -1.0, 1.0, -0.818, 0.818, -0.636, 0.636, -0.455, 0.455, -0.273, 0.273, -0.091, 0.091]
+
+
+def hold_run(path, feedthrough=-1.5e-5, pedestal=lambda level: 2e-5 * level ** 3, beta=0.8, steps=(1.0, -1.0)):
+    """A model hold run: zeros, the staircase from 1250 ns, zeros with isolated samples of steps[0] and
+    steps[1] at 2850 ns and 3350 ns. Each level is set 20 ns before the end of the hold before its own
+    sample, and the held output follows the input by feedthrough from the sampling instant on."""
+    levels = [0.0] * 12 + STAIRCASE + [0.0] * 3 + [steps[0]] + [0.0] * 4 + [steps[1]] + [0.0] * 3
+    time = np.arange(0, 100e-9 * len(levels), 0.5e-9)
+    period = np.floor(time / 100e-9).astype(int)
+    # the input of the next sample from 80 ns into each period
+    upcoming = np.array(levels[1:] + [0.0])
+    vin = np.where(time % 100e-9 >= 80e-9, upcoming[period], np.array(levels)[period])
+    out = np.full_like(time, -0.3)
+    ap = out.copy()
+    for index, level in enumerate(levels):
+        edge = index * 100e-9 + 50e-9
+        window = (time >= edge) & (time < edge + 50e-9)
+        elapsed = time[window] - edge
+        flipped = elapsed >= 3e-9
+        # the output leaves its reset level over 5 ns after the flip at 3 ns
+        share = np.clip((elapsed - 3e-9) / 5e-9, 0.0, 1.0)
+        final = level + pedestal(level) + feedthrough * (vin[window] - level)
+        out[window] = np.where(flipped, share * final - 0.3 * (1 - share), -0.3)
+        ap[window] = np.where(flipped, out[window], level)
+    charge = np.array([pedestal(level) for level in levels])[period] + feedthrough * (vin - np.array(levels)[period])
+    x = beta * (ap - np.array(levels)[period] - charge)
+    x_common = np.full_like(time, 1.64)
+    write_record(path / "hold.dat", time, [clock(time, len(levels)), vin, out, x, ap, np.zeros_like(time), x_common])
+
+
+def test_hold_run_gives_its_feedthrough_and_a_pedestal_free_of_it(tmp_path):
+    hold_run(tmp_path)
+    hold = bench.held_levels(tmp_path, {"SIGNOFF_VDDL": "1.2"})
+    assert hold["feedthrough"] == pytest.approx(-1.5e-5, rel=1e-6)
+    levels = hold["levels"]
+    assert levels["pedestal"] == pytest.approx(2e-5 * levels["level"] ** 3, abs=1e-9)
+
+
+def test_hold_run_feedthrough_has_the_sign_of_its_coupling(tmp_path):
+    hold_run(tmp_path, feedthrough=3e-5, steps=(-1.0, 0.6))
+    assert bench.held_levels(tmp_path, {"SIGNOFF_VDDL": "1.2"})["feedthrough"] == pytest.approx(3e-5, rel=1e-6)
+
+
+def test_hold_run_without_isolated_samples_fails(tmp_path):
+    hold_run(tmp_path, steps=(0.0, 0.0))
+    with pytest.raises(MeasurementError):
+        bench.held_levels(tmp_path, {"SIGNOFF_VDDL": "1.2"})
+
+
 def test_on_resistance_reader_refuses_a_falling_ramp(tmp_path):
     time = np.arange(0, 5000e-9, 1e-9)
     vin = np.interp(time, [0, 600e-9, 5000e-9], [1.0, 2.4, 1.0])
@@ -274,18 +346,26 @@ def test_on_resistance_reader_refuses_a_falling_ramp(tmp_path):
         bench.on_resistance(tmp_path)
 
 
-def tracking_record(path, c_input=1.4e-12, c_sampling=1.1e-12, ron=90.0, offset=3e-6, rising=True):
-    """Fast ramps through 50 ohm and a switch of ron, each lag settled, with a static offset on both."""
+def tracking_record(path, c_input=1.4e-12, c_sampling=1.1e-12, ron=90.0, offset=3e-6, rising=True, n_sampling=None):
+    """Fast ramps through 50 ohm and a switch of ron on both sides, the N side the mirror image of the
+    P side, each lag settled, with a static offset on both."""
     time = np.arange(0, 1000e-9, 0.1e-9)
     slope = 15e6
     up = np.clip(0.95 + slope * (time - 600e-9), 0.95, 2.4)
     down = np.clip(2.4 - slope * (time - 800e-9), 0.95, 2.4)
-    source = np.where(time < 800e-9, up if rising else down, down if rising else up)
-    sign = np.where(np.gradient(source) >= 0, 1.0, -1.0)
-    moving = (np.abs(np.gradient(source, time)) > 1e6)
-    vin = source - moving * sign * 50 * c_input * slope - offset
-    ap = vin - moving * sign * ron * c_sampling * slope - offset
-    write_record(path, time, [source, vin, ap])
+    first_up = np.clip(0.95 + slope * (time - 800e-9), 0.95, 2.4)
+    first_down = np.clip(2.4 - slope * (time - 600e-9), 0.95, 2.4)
+    columns = []
+    for source, c_switch in ((np.where(time < 800e-9, up if rising else first_down, down if rising else first_up),
+                              c_sampling),
+                             (np.where(time < 800e-9, first_down if rising else up, first_up if rising else down),
+                              c_sampling if n_sampling is None else n_sampling)):
+        sign = np.where(np.gradient(source) >= 0, 1.0, -1.0)
+        moving = (np.abs(np.gradient(source, time)) > 1e6)
+        vin = source - moving * sign * 50 * c_input * slope - offset
+        plate = vin - moving * sign * ron * c_switch * slope - offset
+        columns += [source, vin, plate]
+    write_record(path, time, columns)
 
 
 def test_tracking_gives_both_capacitances_free_of_an_offset(tmp_path):
@@ -293,6 +373,12 @@ def test_tracking_gives_both_capacitances_free_of_an_offset(tmp_path):
     axis, c_input, c_sampling = bench.tracking(tmp_path, np.linspace(0.9, 2.5, 17), np.full(17, 90.0))
     assert c_input == pytest.approx(np.full_like(axis, 1.4e-12), rel=1e-3)
     assert c_sampling == pytest.approx(np.full_like(axis, 1.1e-12), rel=1e-3)
+
+
+def test_tracking_averages_the_two_sides(tmp_path):
+    tracking_record(tmp_path / "tracking.dat", c_sampling=1.0e-12, n_sampling=1.2e-12)
+    _, _, c_sampling = bench.tracking(tmp_path, np.linspace(0.9, 2.5, 17), np.full(17, 90.0))
+    assert c_sampling == pytest.approx(np.full_like(c_sampling, 1.1e-12), rel=1e-3)
 
 
 def test_tracking_refuses_ramps_in_the_wrong_order(tmp_path):
@@ -304,7 +390,7 @@ def test_tracking_refuses_ramps_in_the_wrong_order(tmp_path):
 @pytest.mark.parametrize("reader, name, width", [
     (lambda folder: bench.on_resistance(folder), "ron.dat", 3),
     (lambda folder: bench.transfer(folder), "gain.dat", 1),
-    (lambda folder: bench.tracking(folder, np.linspace(0.9, 2.5, 17), np.full(17, 90.0)), "tracking.dat", 3),
+    (lambda folder: bench.tracking(folder, np.linspace(0.9, 2.5, 17), np.full(17, 90.0)), "tracking.dat", 6),
     (lambda folder: bench.held_levels(folder, {"SIGNOFF_VDDL": "1.2"}), "hold.dat", 7),
     (lambda folder: bench.transient_hd3(folder, {"SIGNOFF_VDDL": "1.2"}), "tran64.dat", 2),
     (lambda folder: bench.sampling_periods(folder, {"SIGNOFF_VDDL": "1.2"}), "sampling.dat", 6),

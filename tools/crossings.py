@@ -1,5 +1,6 @@
 """Run every block bench at the crossings of the specification's ranges and record the figures"""
 
+import argparse
 import os
 import re
 import subprocess
@@ -85,4 +86,5 @@ def main():
 
 
 if __name__ == "__main__":
+    argparse.ArgumentParser(description=__doc__ + ", in build/crossings and doc/crossings.md").parse_args()
     sys.exit(main())

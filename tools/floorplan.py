@@ -1,7 +1,7 @@
 """Floorplan of the macro and the wire load of every net between blocks"""
 
+import argparse
 import re
-import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -165,13 +165,13 @@ def draw():
     figure.savefig(PICTURE, dpi=90)
 
 
-def main():
+def main(check=False):
     # compare the top level's wire loads with the floorplan
     loads = drawn_loads()
     wrong = [f"{net}: sh_top.sp {loads.get(net)} fF, floorplan {load_ff(net)} fF"
              for net in NETS if loads.get(net) != load_ff(net)]
     extra = sorted(set(loads) - set(NETS))
-    if sys.argv[1:] == ["--check"]:
+    if check:
         if wrong or extra:
             raise SystemExit("floorplan: wire loads differ\n  " + "\n  ".join(wrong + [f"{net}: not in the floorplan" for net in extra]))
         print(f"floorplan: the {len(NETS)} wire loads of sh_top.sp match the floorplan")
@@ -190,4 +190,6 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--check", action="store_true", help="compare with the floorplan and write nothing")
+    main(parser.parse_args().check)

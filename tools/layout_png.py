@@ -1,5 +1,6 @@
 """Render the drawn front end to doc/front_end_layout.png"""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -66,4 +67,5 @@ def main():
 
 
 if __name__ == "__main__":
+    argparse.ArgumentParser(description=__doc__ + ", from the GDS files in build/gds").parse_args()
     main()

@@ -1,7 +1,7 @@
 """Write benches/hold_loop.sp, the analog part of the top level for small-signal benches"""
 
+import argparse
 import re
-import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -78,9 +78,9 @@ def hold_loop(text):
     return re.sub(r"\n{3,}", "\n\n", text) + "\n"
 
 
-def main():
+def main(check=False):
     text = hold_loop(SOURCE.read_text())
-    if sys.argv[1:] == ["--check"]:
+    if check:
         if not TARGET.exists() or TARGET.read_text() != text:
             raise SystemExit("benches/hold_loop.sp is out of date: run python3 tools/make_hold_loop.py")
         print("benches/hold_loop.sp matches cells/sh_top.sp")
@@ -90,4 +90,6 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--check", action="store_true", help="compare with benches/hold_loop.sp and write nothing")
+    main(parser.parse_args().check)

@@ -1,5 +1,6 @@
 """Draw the datasheet's plots from the folders of the last sign-off run"""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -82,6 +83,7 @@ def on_resistance():
 
 
 if __name__ == "__main__":
+    argparse.ArgumentParser(description=__doc__).parse_args()
     staircase()
     model_spectrum()
     on_resistance()

@@ -1,5 +1,6 @@
 """Record the runs that CI leaves out in doc/, from the folders of their make targets"""
 
+import argparse
 import csv
 import datetime
 import re
@@ -143,11 +144,12 @@ def frequencies(folder):
 
 if __name__ == "__main__":
     targets = {"offsets": offsets, "tolerance": tolerance, "frequencies": frequencies}
-    if len(sys.argv) != 3 or sys.argv[1] not in targets:
-        print("usage: record.py offsets|tolerance|frequencies FOLDER", file=sys.stderr)
-        sys.exit(2)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("target", choices=sorted(targets), help="the make target whose run to record")
+    parser.add_argument("folder", type=Path, help="the target's signoff output folder")
+    arguments = parser.parse_args()
     try:
-        targets[sys.argv[1]](Path(sys.argv[2]))
+        targets[arguments.target](arguments.folder)
     except RecordError as error:
         print(f"record: {error}", file=sys.stderr)
         sys.exit(1)

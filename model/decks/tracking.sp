@@ -37,10 +37,13 @@ rtrim5 trim5 bench_dvdd 1k
 * comparator output into a logic input
 xloadcmp cmp_load cmp bench_dvdd 0 sg13g2_buf_1
 
-* ramps up and down on the P side at 15 V/us, the steepest slope of the 2 Vpp input near Nyquist,
-* through 50 ohm
+* ramps up and down at 15 V/us, the steepest slope of the 2 Vpp input near Nyquist, through
+* 50 ohm, the N side the mirror image of the P side as the converter drives them
+* Driven on both sides, the sampling currents of the two plates cancel in VCM. Driven on one side
+* alone, VCM and the summing nodes followed the ramp, which took about a sixth of the current and
+* bent the capacitances against the input (see the design notes).
 vinp inp_source 0 pwl(0 0 100n 0.95 600n 0.95 696.67n 2.4 800n 2.4 896.67n 0.95 1000n 0.95)
-vinn inn_source 0 pwl(0 0 100n 1.65)
+vinn inn_source 0 pwl(0 0 100n 2.4 600n 2.4 696.67n 0.95 800n 0.95 896.67n 2.4 1000n 2.4)
 rinp inp_source inp 50
 rinn inn_source inn 50
 
@@ -53,8 +56,8 @@ xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
 
 .options method=gear reltol=1e-4
 .control
-save v(inp_source) v(inp) v(xdut.ap)
+save v(inp_source) v(inp) v(xdut.ap) v(inn_source) v(inn) v(xdut.an)
 tran 0.1n 1000n 0 0.2n
-wrdata tracking.dat v(inp_source) v(inp) v(xdut.ap)
+wrdata tracking.dat v(inp_source) v(inp) v(xdut.ap) v(inn_source) v(inn) v(xdut.an)
 .endc
 .end

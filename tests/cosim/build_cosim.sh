@@ -1,6 +1,10 @@
 #!/bin/bash
 # Verilator library of the calibration sequencer for d_cosim
 
+case "${1:-}" in
+  -h|--help) echo "usage: tests/cosim/build_cosim.sh -- build the Verilator library of the calibration sequencer for d_cosim in build/logic"; exit 0 ;;
+esac
+
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=$root/build/logic

@@ -51,10 +51,10 @@ noise in the SNR is an estimate from .noise, and the SNR includes 2 ps rms of cl
 | Calibration logic flow: route violations, slack slow and fast | 0, 0 ns, 0 ns | 0, 0.540 ns, 0.198 ns | OpenROAD, kit Liberty |
 | Calibration logic flow: slew, capacitance and fanout violations, unconstrained endpoints | 0 | 0 | OpenROAD, kit Liberty |
 
-The model's HD3 holds within 3 dB of the transient at 16 of the 17 pairs of input frequency and corner
-that `make hd3-frequencies` compared on 2026-12-25 (doc/attempts/hd3_frequencies.md), and lies
-3.69 dB under it at 7/64 of the clock at typical. That miss and the unmet row are listed in
-signoff/pending with their analysis.
+The model's HD3 holds within 3 dB of the transient at all 17 pairs of input frequency and corner
+that `make hd3-frequencies` compared on 2026-12-25 (doc/attempts/hd3_frequencies.md), the worst
+2.18 dB at 15/64 of the clock at typical. The unmet row is listed in signoff/pending with its
+analysis.
 
 ## Getting started
 
@@ -87,7 +87,8 @@ included.
 
 The machine image must carry the EDA tools (ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD,
 KLayout, Magic, netgen), the IHP SG13G2 PDK under `$PDK_ROOT` and the OpenROAD flow scripts under
-`$FLOW_HOME`. `.ci/setup` checks for them.
+`$FLOW_HOME`. `.ci/setup` checks for them. Every script prints its usage for `--help` and writes
+nothing.
 
 ## Sign-off
 

@@ -147,10 +147,10 @@ the mirror-image circuit leaves empty, give its numerical floor.
 
 The agreement is met at every corner. `make hd3-frequencies` compared the model with the same
 transient at 7, 15, 23, 27 and 31 of 64 of the clock at every corner on 2026-12-25
-(doc/attempts/hd3_frequencies.md). It agreed within 3 dB at 16 of the 17 bins that stand clear of
-their floor, and lay 3.69 dB under the transient at 7/64 at typical, where the model's static
-terms, taken from a staircase with large steps, miss a dependence of the hold on the previous
-sample (doc/attempts/hd3_agree_7.md). That miss is listed in signoff/pending.
+(doc/attempts/hd3_frequencies.md). It agreed within 3 dB at all 17 bins that stand clear of their
+floor, the worst 2.18 dB at 15/64 at typical, once the model's hold run took the input's
+feedthrough out of its staircase and its tracking deck drove both inputs
+(doc/attempts/hd3_agree_8.md).
 
 `make hd3-tolerance` ran the record at reltol 1e-5 and 1e-6 on 2026-12-24, on the revision before
 the drivers were drawn and the wire loads were added (doc/attempts/hd3_tolerance.md), and has not

@@ -178,6 +178,12 @@ that made them, and all of them come from schematic simulations unless they say 
   the driver itself (a smaller xmtop for less SWITCH charge, or a stronger xmground), which
   means redrawing both driver cells. The row stays open in signoff/pending.
 
+- **--help ran the scripts.** tools/make_hold_loop.py took any argument but --check as a request
+  to write benches/hold_loop.sp, and the other scripts ignored their arguments: with --help,
+  tools/crossings.py started its runs, and tools/layout_png.py and tools/plots.py wrote their
+  plots. Every script now parses its arguments first and prints its usage for --help, and
+  tests/test_scripts.py runs each one with --help and fails on any file that it writes.
+
 ## Amplifier core
 
 - **58 dB of gain in the first cut.** The sinks sat in triode because VBCN came out at 1.2 V.
@@ -322,14 +328,33 @@ that made them, and all of them come from schematic simulations unless they say 
 - **Static terms that depend on the order of the held levels.** With the term, `make
   hd3-frequencies` of 2026-12-25 found the model 3.69 dB under the transient at 7/64 at typical
   and 2.59 dB under it at 15/64, and 0.6 to 2.5 dB under it at 7/64 at the other corners, while
-  near Nyquist it agrees within 2.2 dB. At low frequencies the harmonic is static, and the model
-  takes its static terms from a staircase whose levels alternate in sign. The same hold run at
-  typical with the levels in ascending order (a hand run) gave -2.85 uV of static third harmonic
-  instead of -1.89 uV, and held errors up to 28 uV apart at full scale, nearly in proportion to
-  the level, while the summing nodes at the end of the hold agreed within 2 uV. The frozen charge,
-  not the OTA's gain, depends on the previous held levels, and the summing nodes' common mode in
-  hold differs by up to 4 mV between the orders. The cause is not found, the model does not carry
-  it, and the miss at 7/64 is listed in signoff/pending.
+  near Nyquist it agrees within 2.2 dB. The same hold run at typical with the levels in ascending
+  order (a hand run) gave -2.85 uV of static third harmonic instead of -1.89 uV, and held errors up
+  to 28 uV apart at full scale, nearly in proportion to the level. The next two entries find the
+  cause in the benches, not in the hold.
+- **The staircase's own steps read as a static error.** Each level of the model's hold run is set
+  20 ns before the end of the hold before its sample, and the held output, read at the end of that
+  hold, moves with the input through the open switches: -13.6 uV per volt at typical and -12.4 to
+  -15.1 uV/V at the other corners, from the zero-level holds within which the input steps to the
+  isolated samples (the run of `make hd3-frequencies` below). The alternating staircase steps by
+  about -2L, and by less on its positive levels, whose next level is smaller, so its pedestal held
+  about +27 uV per volt of level and an uneven part, which the cubic fit took for a static third
+  harmonic of -1.88 uV instead of -2.64 uV at typical. The ascending order steps by 0.18 V. With
+  the feedthrough taken out, the two orders' pedestals at typical (the ascending one in a hand run
+  that started its staircase 1 us later, with VCM settled) differ by at most 1 uV at any level
+  and with no pattern, and no fit of the previous held output (L^2 p, L p^2, p^3) reduced the
+  residual below 0.5 uV. The model bench now fits the feedthrough on those holds, takes it out of
+  each staircase hold's pedestal, and adds it back for a sine as f (Vin at the end of the hold -
+  Vin at the sampling instant), which is linear.
+- **The tracking deck drove one side.** With the P side ramped and the N side held at 1.65 V, the
+  sampling current returned through VCM, which followed the ramp with the summing nodes. The
+  capacitance that the switch charges read 906 fF at typical, with 21 fF of spread over the
+  input, against 1097 fF and 9 fF with both sides driven as mirror images, as the converter drives
+  them (hand runs of the deck at every corner, 2026-12-25; 832 to 977 fF against 996 to 1200 fF
+  over the corners). The bent capacitance gave the model 0.7 to 2.6 uV of tracking harmonic in
+  quadrature at typical and 0.9 to 3.7 uV at fast_hot, where the transient shows less than 0.8 uV.
+  The deck now drives both sides. The on-resistance deck stays on one side, because its test
+  current returns through its own plate and not through VCM.
 
 ## CPU time
 
