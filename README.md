@@ -35,7 +35,7 @@ noise in the SNR is an estimate from .noise, and the SNR includes 2 ps rms of cl
 | Input-dependent pedestal | 0.5 mV | 0.092 mV at fast_hot | schematic |
 | Offset after calibration, 8 mismatch seeds a corner | +-1.5 mV | 0.389 mV at slow_hot, seed 6 | schematic |
 | First valid sample after reset release | 5 us | 3.876 us at slow_cold | schematic |
-| SFDR | 66 dB | 98.7 dB at slow_hot | model |
+| SFDR | 66 dB | 98.2 dB at slow_hot | model |
 | SNR | 68 dB | 69.9 dB at fast_hot | model with .noise estimate |
 | Power at typical, 3.3 V, 10 MS/s | 8 mW | 3.85 mW | schematic |
 | Input switch on-resistance, 1.15 to 2.15 V | 200 ohm | 129.4 ohm at slow_hot | extracted sampler and drivers |
@@ -46,7 +46,7 @@ noise in the SNR is an estimate from .noise, and the SNR includes 2 ps rms of cl
 | OTA gain at the ends of the swing (project row) | 70 dB | 74.0 dB at slow_hot | schematic |
 | Largest VGS, VGD or VDS of the input switches and drivers (project row) | 3.6 V | 3.69 V at fast_hot, unmet | schematic |
 | Gate drive at the end of tracking, main and dummy drivers | 2.4 V | 2.54 V and 2.44 V at slow_hot | extracted drivers |
-| Model HD3 against the 64-sample transient at 31/64 of the clock | 3 dB | 2.14 dB at slow_cold; 0.26, 1.69 and 1.77 dB at typical, slow_hot and fast_hot | model and schematic |
+| Model HD3 against the 64-sample transient at 31/64 of the clock | 3 dB | 1.88 dB at slow_cold; 0.94, 1.02 and 0.50 dB at typical, slow_hot and fast_hot | model and schematic |
 | Calibration logic bench failures, reset unknowns | 0 | 0 | RTL |
 | Calibration logic flow: route violations, slack slow and fast | 0, 0 ns, 0 ns | 0, 0.540 ns, 0.198 ns | OpenROAD, kit Liberty |
 | Calibration logic flow: slew, capacitance and fanout violations, unconstrained endpoints | 0 | 0 | OpenROAD, kit Liberty |

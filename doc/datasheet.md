@@ -64,7 +64,7 @@ noise analysis, and the SNR includes 2 ps rms of jitter on the sampling edge.
 | Input-dependent pedestal | 0.5 mV | 0.035 mV | 0.092 mV | fast_hot | CI |
 | Offset after calibration, 8 mismatch seeds a corner | +-1.5 mV | 0.150 mV | 0.389 mV | slow_hot, seed 6 | CI |
 | First valid sample after reset release | 5 us | 3.876 us | 3.876 us | slow_cold | CI |
-| SFDR, 2 Vpp at 4.998 MHz, model | 66 dB | 108.0 dB | 98.7 dB | slow_hot | CI |
+| SFDR, 2 Vpp at 4.998 MHz, model | 66 dB | 109.6 dB | 98.2 dB | slow_hot | CI |
 | SNR, same input, model with .noise estimate and 2 ps of jitter | 68 dB | 71.1 dB | 69.9 dB | fast_hot | CI |
 | Power at 3.3 V, 10 MS/s | 8 mW | 3.85 mW | | typical only | CI |
 | Input switch on-resistance, 1.15 to 2.15 V, extracted sampler and drivers | 200 ohm | 89.5 ohm | 129.4 ohm | slow_hot | CI, signoff/sampler.toml |
@@ -78,7 +78,7 @@ noise analysis, and the SNR includes 2 ps rms of jitter on the sampling edge.
 | Gate drive of the dummy switch driver | 2.4 V | 2.62 V | 2.44 V | slow_hot | CI, signoff/boot_drv_dummy.toml |
 | Hold-loop unity-gain frequency | | 140 MHz | 110 MHz | slow_hot | CI |
 | Slewing time of a 2 V step | | 5.1 ns | 6.2 ns | slow_cold | CI |
-| Model HD3 against the 64-sample transient at 31/64 of the clock | 3 dB | 0.26 dB | 2.14 dB | slow_cold | CI |
+| Model HD3 against the 64-sample transient at 31/64 of the clock | 3 dB | 0.94 dB | 1.88 dB | slow_cold | CI |
 
 The transient benches load each output with a SAR converter's 1 pF sampling capacitor, which is
 connected through kit switches only in hold and keeps the previous sample while CLK is high, so
@@ -112,19 +112,19 @@ for the gate oxide.
 ## Linearity and noise
 
 The model splits the third harmonic at 4.998 MHz into its mechanisms, each taken alone. No single
-one dominates. The switch's tracking and the OTA's gain are the largest at typical, the switch's
-tracking at fast_hot, the summing nodes' voltage at the sampling instant at slow_cold, and that
-voltage and the OTA's gain together at slow_hot, which sets the worst SFDR.
+one dominates at every corner. The OTA's gain over the swing is the largest at typical and
+fast_hot, the summing nodes' voltage at the sampling instant at slow_cold, and that voltage and
+the OTA's gain together at slow_hot, which sets the worst SFDR.
 
 | Mechanism, HD3 alone (dBc) | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| Input loading through the 50 ohm source, Rs Cin(vin) | -118.8 | -111.8 | -116.6 | -117.3 |
-| Switch tracking, Ron(vin) Cs(vin) | -114.0 | -112.9 | -118.1 | -111.2 |
+| Input loading through the 50 ohm source, Rs Cin(vin) | -137.9 | -116.4 | -118.7 | -138.0 |
+| Switch tracking, Ron(vin) Cs(vin) | -128.9 | -129.0 | -137.7 | -142.8 |
 | OTA gain over the swing | -114.2 | -114.3 | -105.2 | -113.9 |
-| Charge error (pedestal) | -123.9 | -129.8 | -115.1 | -129.7 |
+| Charge error (pedestal) | -140.7 | -129.3 | -112.3 | -118.9 |
 | Settling left at the end of the hold | -124.8 | -120.6 | -127.3 | -120.8 |
 | Summing nodes' voltage at the sampling instant, k S dVcm | -123.9 | -109.0 | -105.8 | -126.8 |
-| All together, SFDR | 108.0 dB | 102.9 dB | 98.7 dB | 105.1 dB |
+| All together, SFDR | 109.6 dB | 103.4 dB | 98.2 dB | 106.9 dB |
 
 The last mechanism comes from the sampling phase. The sampling current flows through the
 summing-node switches into VCM, so the summing nodes stand k S dVcm apart when P1E opens, with S
@@ -140,10 +140,10 @@ the mirror-image circuit leaves empty, give its numerical floor.
 
 | Corner | Model HD3 (dBc) | Transient HD3 (dBc) | Transient floor (dBc) | Difference (dB) |
 |---|---|---|---|---|
-| typical | -108.6 | -108.4 | -137.4 | 0.26 |
-| slow_cold | -104.5 | -102.3 | -136.4 | 2.14 |
-| slow_hot | -99.6 | -97.9 | -136.4 | 1.69 |
-| fast_hot | -105.5 | -107.3 | -134.4 | 1.77 |
+| typical | -109.3 | -108.4 | -137.4 | 0.94 |
+| slow_cold | -104.2 | -102.3 | -136.4 | 1.88 |
+| slow_hot | -98.9 | -97.9 | -136.4 | 1.02 |
+| fast_hot | -106.8 | -107.3 | -134.4 | 0.50 |
 
 The agreement is met at every corner. `make hd3-frequencies` compared the model with the same
 transient at 7, 15, 23, 27 and 31 of 64 of the clock at every corner on 2026-12-25

@@ -368,12 +368,14 @@ clone, pinned with `taskset -c 0,1`, must stay within 150 CPU-minutes (user plus
 | start-up at reltol 5e-3 with KLU, pivtol 1e-18, stability in two decks | 147.6 min | 74 min | SIGNOFF OPEN |
 | control pins held through resistors (44c88f1) | 168 min | not recorded | SIGNOFF OPEN |
 | summing-node term in the model, start-up at trtol 5, coarser gain bisection | 134.5 min | 70 min | SIGNOFF FAIL, because the pending row of hd3_agree no longer covered a failure |
+| feedthrough out of the model's staircase, tracking deck on both inputs (00e1af5) | 148.3 min | 77 min | SIGNOFF OPEN, switch_stress pending |
 
 The CPU time of this machine is not steady. The same start-up deck, with the same 56,288 Newton
 iterations, took 85.8 s on one idle core at 07:10 on 2026-12-25, 103.6 s at 09:27 and 124.0 s at
 10:59, and a fixed Python loop took between 0.54 s and 0.98 s within a minute. A pinned run can
 therefore read nearly half as much again as another of the same revision, and a figure close to
-the budget is no margin.
+the budget is no margin. The run of 00e1af5 came within 1.7 minutes of the budget, so each block drawn
+after it must pay for the runs that it adds.
 
 The table below splits the CPU time of ngspice by bench. Both columns come from `.ci/setup` and
 `make test` on a clean clone, with each ngspice call timed by `/usr/bin/time` (the revision before
