@@ -19,8 +19,9 @@ startup: build
 	signoff sim signoff/jewelholdfront.toml startup --corner typical --samples 0 --out build/startup
 	@grep -h -E "^(first_valid_us|offset_cal_mv) = " build/startup/spec/startup/typical/run.log
 
-# co-simulation library of the calibration logic, and the drawn sampler and drivers
-build: setup build/logic/cal_sar_cosim.so build/gds/sampler.gds build/gds/boot_drv.gds build/gds/boot_drv_dummy.gds
+# co-simulation library of the calibration logic, and the drawn blocks
+build: setup build/logic/cal_sar_cosim.so build/gds/sampler.gds build/gds/boot_drv.gds build/gds/boot_drv_dummy.gds \
+  build/gds/ota_fc.gds build/gds/trim_dac.gds build/lvs/ota_fc.sp build/lvs/trim_dac.sp
 
 build/logic/cal_sar_cosim.so: rtl/cal_sar.sv rtl/cal_sar_cosim.sv tests/cosim/build_cosim.sh
 	tests/cosim/build_cosim.sh
@@ -30,6 +31,23 @@ build/gds/sampler.gds: layout/sampler.py layout/kit.py
 
 build/gds/boot_drv.gds build/gds/boot_drv_dummy.gds: layout/boot_drv.py layout/kit.py
 	$(PYTHON_EXE) layout/boot_drv.py $@
+
+build/gds/ota_fc.gds: layout/ota_fc.py layout/kit.py
+	$(PYTHON_EXE) layout/ota_fc.py $@
+
+build/gds/trim_dac.gds: layout/trim_dac.py layout/kit.py
+	$(PYTHON_EXE) layout/trim_dac.py $@
+
+# The drawn OTA and trim DAC are compared with their schematics less the estimated wire loads,
+# which the whole circuit keeps until it simulates their extraction.
+build/lvs/%.sp: cells/%.sp
+	@mkdir -p build/lvs
+	grep -v -E '^(xw|\* wire loads)' $< > $@
+
+# the OTA and the trim DAC as Magic extracts them, with their parallel fingers as one device each
+build/merged/%.spice: build/gds/%.gds tools/merge_fingers.py build/lvs/%.sp
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
 # unit tests, generated files and logic benches, then every configuration whole
 test: unit signoff
@@ -61,7 +79,8 @@ check: test
 crossings:
 	$(PYTHON) tools/crossings.py
 
-# offset before calibration over the mismatch seeds, outside CI; records doc/offset_before_calibration.md
+# offset before calibration over the mismatch seeds and at both supply ends, outside CI; records
+# doc/offset_before_calibration.md
 offsets: build
 	signoff sim tools/records.toml hold --corner typical --out build/records/offsets
 	$(PYTHON) tools/record.py offsets build/records/offsets
@@ -79,7 +98,8 @@ hd3-frequencies: build
 	status=$$?; $(PYTHON) tools/record.py frequencies build/records/frequencies && exit $$status
 
 # datasheet plots from the last sign-off run, the floorplan and the drawn front end
-plots: build/gds/sampler.gds build/gds/boot_drv.gds build/gds/boot_drv_dummy.gds
+plots: build/gds/sampler.gds build/gds/boot_drv.gds build/gds/boot_drv_dummy.gds build/gds/ota_fc.gds \
+  build/gds/trim_dac.gds
 	$(PYTHON) tools/plots.py
 	$(PYTHON) tools/floorplan.py
 	$(PYTHON_EXE) tools/layout_png.py

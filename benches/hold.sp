@@ -32,7 +32,9 @@ rtrim5 trim5 bench_dvdd 1k
 xloadcmp cmp_load cmp bench_dvdd 0 sg13g2_buf_1
 
 * staircase, each level set 20 ns before the end of the hold before its sample
-vinp inp_source 0 pwl(0 1.65
+* The inputs ramp with the supplies. Held at 1.65 V over a supply at zero, they left the
+* operating point at slow_cold to ngspice's transient fallback.
+vinp inp_source 0 pwl(0 0 100n 1.65
 + 1180n 1.6500 1181n 2.1500
 + 1280n 2.1500 1281n 1.1500
 + 1380n 1.1500 1381n 2.1500
@@ -46,7 +48,7 @@ vinp inp_source 0 pwl(0 1.65
 + 2180n 1.5135 2181n 1.7865
 + 2280n 1.7865 2281n 1.6045
 + 2380n 1.6045 2381n 1.6955)
-vinn inn_source 0 pwl(0 1.65
+vinn inn_source 0 pwl(0 0 100n 1.65
 + 1180n 1.6500 1181n 1.1500
 + 1280n 1.1500 1281n 2.1500
 + 1380n 2.1500 1381n 1.1500

@@ -238,3 +238,46 @@ front-end deck at slow_hot and a repeated clean-clone CI run.
        offset.
      - The CPU time of a clean-clone ``.ci/run`` pinned to two cores, recorded in the design
        notes with the wall time at each landing.
+
+Review of the drawn OTA and trim DAC, before they were built
+------------------------------------------------------------
+
+The plan for the drawn OTA and trim DAC was read against their benches before they were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A row on the OTA's DC gain can't fail, because the extraction adds capacitance only and any
+       drawing that passes LVS gives the schematic's gain. What the drawing can spoil is the
+       capacitance of XP against XN. In hold the summing nodes sit about 0.12 V from VCM at 3.0 and
+       3.6 V, so an imbalance of dC holds about 0.12 mV per fF, which the calibration (made with
+       the summing nodes at VCM) never sees.
+     - high
+     - The OTA's own row, on its extraction at every corner, is the capacitance imbalance between
+       its VIP and VIN gate nets at the hold operating point, from an .ac, at most 1 fF. The input
+       pair is a common-centroid row with dummies and its own guard ring, and the two gate buses
+       are each other's half-turn image.
+     - input_cap_imbalance in signoff/ota_fc.toml (0.008 fF on the drawn OTA); the planted jog of
+       8 um on the VIP bus (ota_gate_jog, DRC- and LVS-clean) fails it with 1.22 fF.
+       ``make offsets`` prints the held offset at 3.0 V minus that at 3.6 V with the trim fixed,
+       but it is not recorded on the drawn OTA yet, because the whole circuit still simulates the
+       OTA's schematic.
+   * - A row on the DAC's seeded step error can't see the drawing, because the kit's mismatch is
+       per device and blind to position. An array with bit 5's units on one side gives the same
+       step error as the common-centroid one.
+     - high
+     - layout/trim_dac.py prints each bit's centroid offset and the worst step error between
+       adjacent codes under linear and quadratic gradients, from its own placement, and a unit
+       test holds them (0.024 LSB for a gradient of 1 % across the core). The DAC's own row, on
+       its extraction at every corner, is the capacitance that it adds to a folding node, at most
+       700 fF, where the hold loop keeps 60 degrees of phase margin.
+     - tests/test_trim_dac_layout.py, which the planted swap of two units each of bits 4 and 5
+       (dac_bits_swapped, LVS-clean) fails at 0.036 LSB; fold_cap in signoff/trim_dac.toml
+       (112 fF on the drawn DAC). The planted output wire that fails fold_cap (dac_output_wire)
+       is 12 mm long, because a wire of ordinary length adds about 0.1 fF per um against the
+       600 fF of room.

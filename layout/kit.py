@@ -1,10 +1,18 @@
 """Kit set-up and drawing primitives"""
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
+
+# Give the kit's PCell library a temporary folder of its own. It writes and removes files of fixed
+# names there, so two drawings that start at once would remove each other's.
+tempfile.tempdir = tempfile.mkdtemp(prefix="kit-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]

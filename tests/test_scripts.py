@@ -11,10 +11,11 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 # scripts that import the kit's layout package run under the layout interpreter, as the Makefile runs them
-LAYOUT = ["layout/sampler.py", "layout/boot_drv.py", "tools/layout_png.py"]
+LAYOUT = ["layout/sampler.py", "layout/boot_drv.py", "layout/ota_fc.py", "layout/trim_dac.py",
+          "tools/layout_png.py"]
 PYTHON = ["benches/hold_measure.py", "flow/read_timing.py", "model/bench.py", "model/frequencies.py",
           "model/tolerance.py", "tools/crossings.py", "tools/floorplan.py", "tools/make_hold_loop.py",
-          "tools/plots.py", "tools/record.py"]
+          "tools/merge_fingers.py", "tools/plots.py", "tools/record.py"]
 SHELL = ["tb/run_logic.sh", "flow/run_flow.sh", "tests/cosim/build_cosim.sh", ".ci/run", ".ci/setup"]
 
 

@@ -20,13 +20,27 @@ def today():
     return datetime.date.today().isoformat()
 
 
+def supply_offsets(rows):
+    """Held offset of the nominal devices at 3.0 and 3.6 V, as {vdd: mV}."""
+    found = {}
+    for where, value in rows:
+        match = re.search(r"vdd\W*([0-9.]+)", where)
+        if not match:
+            raise RecordError(f"offset_supply names no supply in {where!r}")
+        found[round(float(match.group(1)), 3)] = value
+    if sorted(found) != [3.0, 3.6]:
+        raise RecordError(f"offset_supply holds the supplies {sorted(found)}, not 3.0 and 3.6 V")
+    return found
+
+
 def offsets(folder):
-    """Offset before calibration of every mismatch seed, from the hold bench's values."""
+    """Offset before calibration of every mismatch seed, and of the nominal devices at both supply ends."""
     path = folder / "spec" / "values.csv"
     try:
         with open(path) as stream:
-            found = [(row["where"], float(row["value"])) for row in csv.DictReader(stream)
-                     if row["row"] == "offset_uncalibrated"]
+            rows = list(csv.DictReader(stream))
+        found = [(row["where"], float(row["value"])) for row in rows if row["row"] == "offset_uncalibrated"]
+        supply = supply_offsets([(row["where"], float(row["value"])) for row in rows if row["row"] == "offset_supply"])
     except (OSError, KeyError, ValueError) as error:
         raise RecordError(f"cannot read {path}: {error}") from None
     if len(found) < 8:
@@ -36,8 +50,8 @@ def offsets(folder):
         "",
         f"Written by tools/record.py from `make offsets` on {today()}. The hold bench ran at typical with",
         "the trim at mid-code (100000) and the calibration logic idle, on every mismatch seed of",
-        "tools/records.toml, with the sampler and the bootstrap drivers extracted from their layouts and",
-        "every other block a schematic with the wire loads of doc/floorplan.md.",
+        "tools/records.toml, with the sampler, the bootstrap drivers, the OTA and the trim DAC extracted",
+        "from their layouts and every other block a schematic with the wire loads of doc/floorplan.md.",
         "The offset is the mean held error of the distinct levels of the staircase.",
         "",
         "| Run | Offset (mV) |",
@@ -45,6 +59,18 @@ def offsets(folder):
         *[f"| {where} | {value:.3f} |" for where, value in found],
         "",
         f"The offsets lie between {min(value for _, value in found):.3f} and {max(value for _, value in found):.3f} mV.",
+        "",
+        "## Offset against the supply",
+        "",
+        "The same bench ran with the nominal devices at 3.0 V and at 3.6 V, at 27 C on the tt models, with",
+        "the trim fixed at mid-code. In hold the summing nodes sit some 0.12 V from VCM at both ends, where",
+        "an imbalance of the OTA's input capacitance adds an offset that the calibration never sees.",
+        "",
+        "| AVDD (V) | Offset (mV) |",
+        "|---|---|",
+        *[f"| {vdd:.1f} | {value:.4f} |" for vdd, value in sorted(supply.items())],
+        "",
+        f"The offset at 3.0 V minus that at 3.6 V is {supply[3.0] - supply[3.6]:.4f} mV.",
     ]
     (ROOT / "doc" / "offset_before_calibration.md").write_text("\n".join(lines) + "\n")
     print("record: wrote doc/offset_before_calibration.md")

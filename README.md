@@ -81,7 +81,7 @@ included.
 
 | Target | Record | What it runs |
 |---|---|---|
-| `make offsets` | doc/offset_before_calibration.md | the hold bench at typical with the trim at mid-code, 8 mismatch seeds |
+| `make offsets` | doc/offset_before_calibration.md | the hold bench at typical with the trim at mid-code, 8 mismatch seeds, and the nominal devices at 3.0 and 3.6 V |
 | `make hd3-tolerance` | doc/attempts/hd3_tolerance.md | the coherent transient at typical and slow_hot with its record at reltol 1e-4, 1e-5 and 1e-6 |
 | `make hd3-frequencies` | doc/attempts/hd3_frequencies.md | the model and the coherent transient at 7, 15, 23, 27 and 31 of 64 of the clock, at every corner |
 
@@ -94,7 +94,7 @@ nothing.
 
 The project needs `signoff`, the sign-off tool of the machine image. It runs the project's
 benches at the corners of signoff/jewelholdfront.limits.toml, draws the mismatch samples, checks
-the drawn sampler and drivers (DRC, LVS, extraction) and plants the faults of each configuration. Only its
+the drawn blocks (DRC, LVS, extraction) and plants the faults of each configuration. Only its
 last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in
 signoff/pending with its reason, and it is not a release.
 
@@ -104,6 +104,8 @@ signoff/pending with its reason, and it is not a release.
 | signoff/sampler.toml | analog | the drawn sampler, driven by the drawn drivers, with its on-resistance row |
 | signoff/boot_drv.toml | analog | the drawn bootstrap driver of a main switch, with its gate-drive row |
 | signoff/boot_drv_dummy.toml | analog | the drawn bootstrap driver of a dummy switch, with its gate-drive row |
+| signoff/ota_fc.toml | analog | the drawn OTA, with its row on the capacitance imbalance of its inputs |
+| signoff/trim_dac.toml | analog | the drawn trim DAC, with its row on the capacitance that it adds to the folding nodes |
 
 tools/records.toml adds the benches and rows of the three recorded runs to the models configuration.
 It is no sign-off configuration, and CI does not run it. The flow times the routed logic with the
@@ -125,12 +127,12 @@ signoff sim signoff/jewelholdfront.toml hold --corner typical --out build/sim
 | benches/ | the ngspice decks of the sign-off benches, their measurement scripts, the next stage, and block benches in benches/blocks/ |
 | rtl/, tb/ | the calibration sequencer, its co-simulation wrapper, its self-checking bench and reset test |
 | model/ | the error and noise model, its decks, its command bench and the benches of the recorded runs |
-| layout/ | sampler.py and boot_drv.py, which draw the sampler and the two bootstrap drivers from the kit's parametric cells, and kit.py, which they share |
+| layout/ | sampler.py, boot_drv.py, ota_fc.py and trim_dac.py, which draw the sampler, the two bootstrap drivers, the OTA and the trim DAC from the kit's parametric cells, and kit.py, which they share |
 | flow/ | the stock OpenROAD flow configuration of the sequencer and its run script |
-| tools/ | the writer of benches/hold_loop.sp, the floorplan and its wire loads, the block-bench sweep, the plot scripts, and the configuration and writer of the recorded runs |
+| tools/ | the writer of benches/hold_loop.sp, the merger of parallel fingers in an extracted netlist, the floorplan and its wire loads, the block-bench sweep, the plot scripts, and the configuration and writer of the recorded runs |
 | signoff/ | the locked limits copy, the configurations and the pending list |
 | doc/ | datasheet, design review, design notes, floorplan, the records of the recorded runs and of the HD3 attempts (doc/attempts/), and plots |
 | tests/ | unit tests, planted faults (tests/faults/), the co-simulation build (tests/cosim/) and the timing logs that the flow's reader is tested on (tests/cases/) |
 
-Python scripts use the system Python 3 with NumPy. The layout script runs under `$PYTHON_EXE`,
+Python scripts use the system Python 3 with NumPy. The layout scripts run under `$PYTHON_EXE`,
 which has the KLayout module.

@@ -181,11 +181,28 @@ SNR row at every corner, and the 2 ps that model.snr_db assumes leaves 1.9 dB of
 | Uncalibrated fixed pedestal (mean of Vout - Vin - Vx/beta) | -0.016 to -0.024 mV over the corners | CI, hold bench |
 | Sampler area, drawn | 2,140 um2 | CI, `signoff run signoff/sampler.toml` |
 | Bootstrap driver area, drawn (four main, two dummy) | 520 um2 and 355 um2 | CI, signoff/boot_drv.toml and signoff/boot_drv_dummy.toml |
+| OTA area, drawn | 6,507 um2 | CI, signoff/ota_fc.toml |
+| Trim DAC area, drawn | 2,450 um2 | CI, signoff/trim_dac.toml |
 | Outline of the whole analog part, floorplan | 190 x 197 um, 0.0375 mm2 | `make plots`, doc/floorplan.md |
 
-The sampler and its six drivers are drawn. The other blocks are schematics, which the floorplan
-gives twice the area of their devices, so the 0.0375 mm2 outline is an estimate and not a layout.
-The wire loads between blocks in the simulations come from the same floorplan.
+The sampler and its six drivers are drawn and simulated from their extraction. The OTA and the
+trim DAC are drawn and signed off in their own configurations, but every row of the models
+configuration still simulates their schematics with estimated wire loads. The other blocks are
+schematics, which the floorplan gives twice the area of their devices, so the 0.0375 mm2 outline
+is an estimate and not a layout. The wire loads between blocks in the simulations come from the
+same floorplan.
+
+The OTA's input pair is a common-centroid row of 7 fingers a side with dummies at both ends and
+in the middle, inside its own guard ring, and its two gate buses are each other's half-turn
+image. The current sources and the sinks are interdigitated by pairs of fingers, and the two
+cascode pairs are mirror images. On its extraction the capacitance of VIP and VIN at the hold
+operating point differs by at most 0.008 fF over the corners, against 1 fF. The trim DAC's 63
+units and half unit sit in an 8 x 8 core inside a ring of dummy units, each bit on sites that
+are point-symmetric about the centre, so a linear gradient cancels in every bit. Under a
+gradient of 1 % of unit current across the core, the worst step between adjacent codes is off
+by 0.0006 LSB (linear) and 0.0055 LSB (quadratic). The drawn DAC adds 112 fF to a folding node,
+against 700 fF, and over 8 mismatch seeds at typical its worst step lies 0.036 to 0.169 LSB from
+the mean step, a record that gates nothing.
 
 ## Plots
 

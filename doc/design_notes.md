@@ -184,6 +184,18 @@ that made them, and all of them come from schematic simulations unless they say 
   plots. Every script now parses its arguments first and prints its usage for --help, and
   tests/test_scripts.py runs each one with --help and fails on any file that it writes.
 
+- **An operating point that only the transient fallback found.** At slow_cold, with the supplies
+  at zero and -40 C, every switch conducts under 1e-15 S, so the nodes reached only through
+  switches and capacitors have almost no DC path. The hold bench held its inputs at 1.65 V over
+  that network, and dynamic gmin, true gmin and source stepping all failed. The start-up bench,
+  whose inputs already ramp, failed in KLU on the CMFB's refresh plates (singular at
+  xcmfb.topn). The hold bench's inputs now ramp with the supplies, and the start-up bench starts
+  the four plates and CMC at 0 V with an .ic, which holds them only while the operating point is
+  solved. Both operating points converge in 3 Newton iterations at slow_cold. The hold figures
+  at slow_cold and typical moved by at most 0.1 uV of held error, and the start-up run at
+  slow_cold kept its first valid sample (3.876 us) and trim code (31), with the calibrated offset
+  0.12723 against 0.12722 mV.
+
 ## Amplifier core
 
 - **58 dB of gain in the first cut.** The sinks sat in triode because VBCN came out at 1.2 V.
@@ -240,9 +252,34 @@ that made them, and all of them come from schematic simulations unless they say 
 
 ## Layout
 
+- **Two drawings that removed each other's PCell code.** The kit's PCell library writes a
+  preprocessed copy of its via-stack code to a file of fixed name in the temporary folder and
+  removes it after loading. When two configurations rebuilt their layouts at once, as `make
+  signoff` runs them, one removed the file before the other had read it, and a planted fault's
+  build failed. layout/kit.py gives each drawing a temporary folder of its own.
 - **Empty via stacks.** Parameters passed as strings made the kit's via_stack PCell raise inside
   KLayout, which only logged it and wrote empty cells. Via counts are passed as integers, and the
   script stops when a PCell comes back empty.
+
+- **Every finger a device.** Magic writes each finger of a multi-finger PCell as a device of its
+  own, so the drawn OTA came out as 127 transistors against its schematic's 14, and the drawn
+  trim DAC as 114 against 21 (63 units, the half unit, 14 switches and 36 dummies). With both in
+  the whole circuit the hold bench at typical took 235 s of CPU against 141 s, which the CI
+  budget can't carry over 36 start-up runs and four coherent transients. tools/merge_fingers.py
+  writes a copy of Magic's netlist in which the fingers of each device with the same nets and
+  size are one device with ng fingers and their junctions summed, and dummies whose four
+  terminals are one net are dropped, as LVS compares them. Every capacitor stays. On that copy
+  the hold bench's figures moved by at most 12 uV from Magic's netlist as it is (held error
+  0.6283 against 0.6228 mV, pedestal spread 0.0236 against 0.0114 mV, offset -0.4533 against
+  -0.4541 mV), and run side by side on two idle cores it took 144.1 s of CPU against 142.0 s
+  with the schematic OTA and DAC of 00e1af5. In the kit's statistical model a merged device
+  draws one mismatch for its whole area, which has the same spread as its fingers' independent
+  draws.
+- **A DAC row that a wire can hardly spoil.** The folding nodes can take 700 fF more before the
+  hold loop's phase margin falls to 60 degrees, and the drawn DAC adds 112 fF. A wire adds about
+  0.1 fF per um, and 0.05 fF per um in a dense serpentine, so the planted fault that fails
+  fold_cap leads FOLDN through 12 mm of Metal1 (745 fF at fast_hot). A misrouting of ordinary
+  length can't fail the row, which guards against gross errors only.
 
 ## Planted faults
 
@@ -355,6 +392,19 @@ that made them, and all of them come from schematic simulations unless they say 
   quadrature at typical and 0.9 to 3.7 uV at fast_hot, where the transient shows less than 0.8 uV.
   The deck now drives both sides. The on-resistance deck stays on one side, because its test
   current returns through its own plate and not through VCM.
+- **A disturbance in the record at typical on the drawn blocks.** With the OTA and the trim DAC
+  simulated from the merged extraction, the model agreed within 1.90, 1.15 and 0.47 dB at
+  slow_cold, slow_hot and fast_hot, but the coherent transient at typical read its third
+  harmonic at -111.2 dBc and its even-bin floor at -121.7 dBc, 10.5 dB apart, so the model bench
+  did not measure the agreement. After a fit of the signal and its odd harmonics, the residue of
+  the 64 held samples was up to 7 uV over samples 14 to 17 and under 2 uV elsewhere, and a second
+  run of the same deck gave the same record. The output is flat and finely stepped where each
+  sample is read, so the error is in the held charge. Steps of at most 1.9 ns instead of 2 ns
+  cleared typical (floor -137.7 dBc, harmonic -108.9 dBc against -108.6 dBc from the model) but
+  put a 17 uV sample into the record at fast_hot (floor -123.3 dBc). The record is numerically
+  fragile at a few microvolts on the drawn netlists, so the models configuration still simulates
+  the OTA and the DAC from their schematics, and the drawn pair is signed off in its own
+  configurations only. The whole circuit on the drawn pair stays open.
 
 ## CPU time
 
