@@ -49,11 +49,6 @@ xnext outp outn avdd 0 next_stage
 xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp sh_top
 
-* start the common-mode feedback plates and CMC at zero
-* These nodes see the circuit only through switches, which conduct under 1e-15 S at -40 C with
-* the supplies at zero. KLU then found the operating point matrix singular at slow_cold.
-.ic v(xdut.xcmfb.topp)=0 v(xdut.xcmfb.topn)=0 v(xdut.xcmfb.botp)=0 v(xdut.xcmfb.botn)=0 v(xdut.cmc)=0
-
 .csparam vddl={vddl}
 .options method=gear reltol=1e-4 klu
 .tran 0.5n 4430n 0 2n

@@ -187,14 +187,14 @@ that made them, and all of them come from schematic simulations unless they say 
 - **An operating point that only the transient fallback found.** At slow_cold, with the supplies
   at zero and -40 C, every switch conducts under 1e-15 S, so the nodes reached only through
   switches and capacitors have almost no DC path. The hold bench held its inputs at 1.65 V over
-  that network, and dynamic gmin, true gmin and source stepping all failed. The start-up bench,
-  whose inputs already ramp, failed in KLU on the CMFB's refresh plates (singular at
-  xcmfb.topn). The hold bench's inputs now ramp with the supplies, and the start-up bench starts
-  the four plates and CMC at 0 V with an .ic, which holds them only while the operating point is
-  solved. Both operating points converge in 3 Newton iterations at slow_cold. The hold figures
-  at slow_cold and typical moved by at most 0.1 uV of held error, and the start-up run at
-  slow_cold kept its first valid sample (3.876 us) and trim code (31), with the calibrated offset
-  0.12723 against 0.12722 mV.
+  that network, and dynamic gmin, true gmin and source stepping all failed. Its inputs now ramp
+  with the supplies, and its operating point converges in 3 Newton iterations at slow_cold, with
+  the hold figures at slow_cold and typical within 0.1 uV of held error of the runs before. The
+  start-up bench, whose inputs already ramp, fails in KLU on the CMFB's refresh plates (singular
+  at xcmfb.topn). Starting the four plates and CMC at 0 V with an .ic made its operating point
+  converge in 3 iterations, but in the clean CI run of fd7f3e0 the calibration of slow_cold seed
+  2 then stopped with 'timestep too small' at 1.013 us, so the .ic was taken out again. The
+  start-up bench at slow_cold still reaches its operating point through the fallback.
 
 ## Amplifier core
 
@@ -401,10 +401,19 @@ that made them, and all of them come from schematic simulations unless they say 
   run of the same deck gave the same record. The output is flat and finely stepped where each
   sample is read, so the error is in the held charge. Steps of at most 1.9 ns instead of 2 ns
   cleared typical (floor -137.7 dBc, harmonic -108.9 dBc against -108.6 dBc from the model) but
-  put a 17 uV sample into the record at fast_hot (floor -123.3 dBc). The record is numerically
-  fragile at a few microvolts on the drawn netlists, so the models configuration still simulates
-  the OTA and the DAC from their schematics, and the drawn pair is signed off in its own
-  configurations only. The whole circuit on the drawn pair stays open.
+  put a 17 uV sample into the record at fast_hot (floor -123.3 dBc). With 1.5 ns the floor read
+  -121.5 dBc at typical and -133.7 dBc at fast_hot, and with 1 ns -128.7 and -130.8 dBc, against
+  harmonics of -109.1 to -109.7 dBc at typical, so a smaller step alone does not clear it. These
+  were hand runs of the model's own deck on the merged extraction, one thread each. With the
+  drawn OTA and the schematic DAC the floor at typical read -129.9 dBc, with the schematic OTA
+  and the drawn DAC -118.8 dBc, and with both drawn as Magic extracts them, every finger a
+  device, -130.3 dBc against a harmonic of -109.5 dBc, at 871 s of CPU against about 480 s. The
+  floor thus moves by 10 dB with small changes of the netlist or the step, as sporadic errors of
+  a few microvolts in the held charge come and go, and a record that clears its 20 dB margin on
+  one netlist is no proof on the next. The models configuration still simulates the OTA and the
+  DAC from their schematics, and the drawn pair is signed off in its own configurations only.
+  The whole circuit on the drawn pair stays open until the coherent transient's floor holds
+  with margin on the drawn netlists.
 
 ## CPU time
 
