@@ -21,9 +21,12 @@ doc/datasheet.md.
 
 ## Results
 
-Worst value over the four corners, from the clean-clone CI run of 2026-12-25 (its reports are
-build/signoff/*/report.json). The sampler and its six bootstrap drivers are extracted from their
-drawn layouts. Every other block is simulated from its schematic, and the nets between blocks
+Worst value over the four corners, from the clean-clone CI runs of 00e1af5 and fd7f3e0 on
+2026-12-25 and 2026-12-26 (their reports are build/signoff/*/report.json). The hold bench's rows
+come from the later run, whose hold bench ramps its inputs with the supplies. The sampler and its
+six bootstrap drivers are extracted from their drawn layouts. The OTA and the trim DAC are drawn
+and signed off in their own configurations, but simulated here from their schematics, like every
+other block, and the nets between blocks
 carry the wire loads of the floorplan (doc/floorplan.md). SFDR and SNR come from the model, fed
 by block simulations at each corner, for a 2 Vpp input at 2047/4096 of the clock (4.998 MHz). The
 noise in the SNR is an estimate from .noise, and the SNR includes 2 ps rms of clock jitter.
@@ -32,7 +35,7 @@ noise in the SNR is an estimate from .noise, and the SNR includes 2 ps rms of cl
 |---|---|---|---|
 | Held error, full-range staircase | 1.95 mV | 0.71 mV at fast_hot | schematic |
 | Settling error 40 ns after the hold edge, 2 V steps | 1 mV | 0.0021 mV at slow_cold | schematic |
-| Input-dependent pedestal | 0.5 mV | 0.092 mV at fast_hot | schematic |
+| Input-dependent pedestal | 0.5 mV | 0.091 mV at fast_hot | schematic |
 | Offset after calibration, 8 mismatch seeds a corner | +-1.5 mV | 0.389 mV at slow_hot, seed 6 | schematic |
 | First valid sample after reset release | 5 us | 3.876 us at slow_cold | schematic |
 | SFDR | 66 dB | 98.2 dB at slow_hot | model |

@@ -51,7 +51,7 @@ DAC is switched while calibrating and removed afterwards, which centres the resi
 ## Characteristics
 
 Worst value over the four corners of the sign-off (typical; ss, 3.0 V, -40 C; ss, 3.0 V,
-85 C; ff, 3.6 V, 85 C), from the clean-clone CI run of 2026-12-25 (CI in the last column), with the sampler
+85 C; ff, 3.6 V, 85 C), from the clean-clone CI runs of 00e1af5 and fd7f3e0 (CI in the last column, the hold bench's rows from the later), with the sampler
 and its drivers extracted from their layouts and every other block simulated from its schematic. SFDR and SNR come from
 the model, fed by block simulations at each corner, for a 2 Vpp input at 2047/4096 of the clock
 (4.998 MHz). The noise in the SNR is an estimate from .noise, because ngspice has no periodic
@@ -61,7 +61,7 @@ noise analysis, and the SNR includes 2 ps rms of jitter on the sampling edge.
 |---|---|---|---|---|---|
 | Held error of a full-range staircase | 1.95 mV | 0.63 mV | 0.71 mV | fast_hot | CI |
 | Settling error 40 ns after the hold edge, 2 V steps | 1 mV | 0.0010 mV | 0.0021 mV | slow_cold | CI |
-| Input-dependent pedestal | 0.5 mV | 0.035 mV | 0.092 mV | fast_hot | CI |
+| Input-dependent pedestal | 0.5 mV | 0.037 mV | 0.091 mV | fast_hot | CI |
 | Offset after calibration, 8 mismatch seeds a corner | +-1.5 mV | 0.150 mV | 0.389 mV | slow_hot, seed 6 | CI |
 | First valid sample after reset release | 5 us | 3.876 us | 3.876 us | slow_cold | CI |
 | SFDR, 2 Vpp at 4.998 MHz, model | 66 dB | 109.6 dB | 98.2 dB | slow_hot | CI |
@@ -178,7 +178,7 @@ SNR row at every corner, and the 2 ps that model.snr_db assumes leaves 1.9 dB of
 | Offset before calibration, nominal devices, trim at mid-code | -0.40 to -0.51 mV over the corners | CI, hold bench |
 | Offset before calibration, 8 mismatch seeds at typical | -2.025 to 6.318 mV | `make offsets` of 2026-12-24, doc/offset_before_calibration.md |
 | Offset after calibration, 32 mismatch runs and 4 nominal runs | -0.321 to 0.389 mV | CI |
-| Uncalibrated fixed pedestal (mean of Vout - Vin - Vx/beta) | -0.016 to -0.024 mV over the corners | CI, hold bench |
+| Uncalibrated fixed pedestal (mean of Vout - Vin - Vx/beta) | -0.016 to -0.025 mV over the corners | CI, hold bench |
 | Sampler area, drawn | 2,140 um2 | CI, `signoff run signoff/sampler.toml` |
 | Bootstrap driver area, drawn (four main, two dummy) | 520 um2 and 355 um2 | CI, signoff/boot_drv.toml and signoff/boot_drv_dummy.toml |
 | OTA area, drawn | 6,507 um2 | CI, signoff/ota_fc.toml |
