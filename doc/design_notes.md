@@ -429,6 +429,7 @@ clone, pinned with `taskset -c 0,1`, must stay within 150 CPU-minutes (user plus
 | summing-node term in the model, start-up at trtol 5, coarser gain bisection | 134.5 min | 70 min | SIGNOFF FAIL, because the pending row of hd3_agree no longer covered a failure |
 | feedthrough out of the model's staircase, tracking deck on both inputs (00e1af5) | 148.3 min | 77 min | SIGNOFF OPEN, switch_stress pending |
 | OTA and trim DAC drawn in their own configurations, hold and start-up operating points (fd7f3e0) | 141.2 min | 72 min | SIGNOFF FAIL, slow_cold seed 2 of the start-up stopped in its calibration |
+| start-up initial conditions taken out again (ea6067a) | 145.9 min | 75 min | SIGNOFF OPEN, switch_stress pending; ota_fc and trim_dac SIGNOFF PASS |
 
 The CPU time of this machine is not steady. The same start-up deck, with the same 56,288 Newton
 iterations, took 85.8 s on one idle core at 07:10 on 2026-12-25, 103.6 s at 09:27 and 124.0 s at
