@@ -98,8 +98,7 @@ hd3-frequencies: build
 	status=$$?; $(PYTHON) tools/record.py frequencies build/records/frequencies && exit $$status
 
 # datasheet plots from the last sign-off run, the floorplan and the drawn front end
-plots: build/gds/sampler.gds build/gds/boot_drv.gds build/gds/boot_drv_dummy.gds build/gds/ota_fc.gds \
-  build/gds/trim_dac.gds
+plots: build/gds/sampler.gds build/gds/boot_drv.gds build/gds/boot_drv_dummy.gds
 	$(PYTHON) tools/plots.py
 	$(PYTHON) tools/floorplan.py
 	$(PYTHON_EXE) tools/layout_png.py
