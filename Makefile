@@ -57,6 +57,7 @@ test: unit signoff
 unit: build
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) tools/make_hold_loop.py --check
+	$(PYTHON) tools/make_stress_saves.py --check
 	$(PYTHON) tools/floorplan.py --check
 	tb/run_logic.sh
 

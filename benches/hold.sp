@@ -71,25 +71,23 @@ xnext outp outn avdd 0 next_stage
 xdut avdd dvdd 0 ibias clk inp inn outp outn cal_en pre_rst latch_clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp sh_top
 
+* terminals of every MOS device
+.include benches/hold_stress.sp
+
 .csparam vdd={vdd}
 .csparam vddl={vddl}
 .options method=gear reltol=1e-4
 .control
 save clk v(inp_source) v(inn_source) outp outn xdut.xp xdut.xn xdut.ap xdut.an xdut.p2 vavdd#branch vdvdd#branch
-save avdd inp inn xdut.gp xdut.gn xdut.gdp xdut.gdn xdut.p1 xdut.p1b
-save xdut.xbootsp.top xdut.xbootsp.bottom xdut.xbootsp.switch xdut.xbootsp.middle
-save xdut.xbootdp.top xdut.xbootdp.bottom xdut.xbootdp.switch xdut.xbootdp.middle
-save xdut.xbootmp.top xdut.xbootmp.bottom xdut.xbootmp.switch xdut.xbootmp.middle
-save xdut.xbootsn.top xdut.xbootsn.bottom xdut.xbootsn.switch xdut.xbootsn.middle
-save xdut.xbootdn.top xdut.xbootdn.bottom xdut.xbootdn.switch xdut.xbootdn.middle
-save xdut.xbootmn.top xdut.xbootmn.bottom xdut.xbootmn.switch xdut.xbootmn.middle
 tran 0.1n 2520n 1200n 0.5n
+
+* every device node, for the device stress
+set filetype=binary
+write stress.raw
+
 let p2_fraction = v(xdut.p2)/vdd
 let x_common = (v(xdut.xp) + v(xdut.xn))/2
 wrdata hold.dat v(clk) v(inp_source,inn_source) v(outp,outn) v(xdut.xp,xdut.xn) v(xdut.ap,xdut.an) p2_fraction x_common
-
-* terminals of the input switches and their bootstrap drivers, for the device stress
-wrdata stress.dat v(avdd) v(inp) v(inn) v(xdut.ap) v(xdut.an) v(xdut.gp) v(xdut.gn) v(xdut.gdp) v(xdut.gdn) v(xdut.p1) v(xdut.p1b) v(xdut.xbootsp.top) v(xdut.xbootsp.bottom) v(xdut.xbootsp.switch) v(xdut.xbootsp.middle) v(xdut.xbootdp.top) v(xdut.xbootdp.bottom) v(xdut.xbootdp.switch) v(xdut.xbootdp.middle) v(xdut.xbootmp.top) v(xdut.xbootmp.bottom) v(xdut.xbootmp.switch) v(xdut.xbootmp.middle) v(xdut.xbootsn.top) v(xdut.xbootsn.bottom) v(xdut.xbootsn.switch) v(xdut.xbootsn.middle) v(xdut.xbootdn.top) v(xdut.xbootdn.bottom) v(xdut.xbootdn.switch) v(xdut.xbootdn.middle) v(xdut.xbootmn.top) v(xdut.xbootmn.bottom) v(xdut.xbootmn.switch) v(xdut.xbootmn.middle)
 
 * supply power over the staircase
 meas tran avdd_current avg i(vavdd) from=1200n to=2500n

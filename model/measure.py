@@ -1,6 +1,7 @@
 """Measurements on simulated records"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -42,6 +43,54 @@ def read_wrdata(path, names):
         raise MeasurementError(f"{path} has time that does not increase")
     record = {"time": times[:, 0]}
     record.update({name: table[:, 2 * index + 1] for index, name in enumerate(names)})
+    return record
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file of one real analysis, as {name: array}.
+
+    Node voltages are named without v( ), and the scale comes first as 'time', which
+    must increase. The header must give as many names as variables, and the data must
+    hold exactly its points, all finite.
+    """
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasurementError(f"{path} is no binary raw file")
+    fields, names = {}, []
+    for line in data[:marker].decode("ascii", "replace").splitlines():
+        if line.startswith("\t"):
+            words = line.split("\t")
+            if len(words) < 4:
+                raise MeasurementError(f"{path} has a garbled variable line: {line.strip()}")
+            names.append(words[2].lower())
+        elif ":" in line:
+            key, _, value = line.partition(":")
+            fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real":
+        raise MeasurementError(f"{path} holds flags {fields.get('Flags')!r}, not one real analysis")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path} gives no count of variables and points") from None
+    if count != len(names) or count < 2 or points < 2:
+        raise MeasurementError(f"{path} names {len(names)} of {count} variables over {points} points")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise MeasurementError(f"{path} holds {len(body)} bytes of data, not {8 * count * points}")
+    table = np.frombuffer(body, "<f8").reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} holds values that are not finite")
+    if names[0] != "time" or np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasurementError(f"{path} has no increasing time as its scale")
+    record = {}
+    for index, name in enumerate(names):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        record[name] = table[:, index].copy()
     return record
 
 
@@ -276,15 +325,19 @@ def chord_gain(vid, vod, outputs):
 
 # device stress
 
-def device_stress(record, devices):
+def device_stress(record, devices, pmos=()):
     """Largest voltage between the terminals of each device over a record.
 
     devices maps a device name to the (drain, gate, source, bulk) names of its nodes in
-    record, with "0" for ground. Each device gets the largest |VGS|, |VGD|, |VDS|, |VGB|
-    and junction voltage (the larger of |VDB| and |VSB|).
+    record, with "0" for ground, and pmos names the p-channel ones. Each device gets the
+    largest |VGS|, |VGD|, |VDS|, |VGB|, junction voltage (the larger of |VDB| and |VSB|)
+    and forward bias of its drain or source junction.
     """
     if not devices:
         raise MeasurementError("no device to judge")
+    unknown = set(pmos) - set(devices)
+    if unknown:
+        raise MeasurementError(f"p-channel devices not in the list: {sorted(unknown)}")
 
     def wave(node):
         if node == "0":
@@ -296,11 +349,21 @@ def device_stress(record, devices):
     result = {}
     for name, (drain, gate, source, bulk) in devices.items():
         d, g, s, b = (wave(node) for node in (drain, gate, source, bulk))
+        sign = 1.0 if name in pmos else -1.0
         result[name] = {
             "vgs": float(np.max(np.abs(g - s))),
             "vgd": float(np.max(np.abs(g - d))),
             "vds": float(np.max(np.abs(d - s))),
             "vgb": float(np.max(np.abs(g - b))),
             "junction": float(max(np.max(np.abs(d - b)), np.max(np.abs(s - b)))),
+            "forward": float(max(np.max(sign * (d - b)), np.max(sign * (s - b)))),
         }
     return result
+
+
+def worst_device(stress, keys=("vgs", "vgd", "vds")):
+    """Name and value of the largest of keys over every device of a device_stress result."""
+    if not stress:
+        raise MeasurementError("no device to judge")
+    name = max(stress, key=lambda device: max(stress[device][key] for key in keys))
+    return name, max(stress[name][key] for key in keys)

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from model.measure import (MeasurementError, chord_gain, crossings, device_stress, even_bin_floor_dbc, harmonic_dbc,
-                           hold_figures, hold_timing, hold_windows, read_wrdata, sfdr_db, signal_power, spectrum,
-                           value_at)
+                           hold_figures, hold_timing, hold_windows, read_raw, read_wrdata, sfdr_db, signal_power,
+                           spectrum, value_at, worst_device)
 
 
 def tone(points, signal_bin, harmonics=()):
@@ -100,6 +100,52 @@ def test_wrdata_refuses_garbled_files(tmp_path, text):
 def test_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(MeasurementError):
         read_wrdata(tmp_path / "absent.dat", ["a"])
+
+
+def raw_file(path, names, table, flags="real", points=None):
+    """Write a binary raw file as ngspice's write command does."""
+    header = ["Title: test", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(table) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(table, "<f8").tobytes())
+    return path
+
+
+def test_raw_reads_vectors_by_node_name(tmp_path):
+    table = [[0.0, 1.0, -2.0], [1e-9, 3.0, -4.0], [2e-9, 5.0, -6.0]]
+    record = read_raw(raw_file(tmp_path / "a.raw", ["time", "v(xdut.calb)", "i(vavdd)"], table))
+    assert list(record["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(record["xdut.calb"]) == [1.0, 3.0, 5.0]
+    assert list(record["i(vavdd)"]) == [-2.0, -4.0, -6.0]
+
+
+@pytest.mark.parametrize("case", ["complex", "truncated", "long", "names", "time", "nan"])
+def test_raw_refuses_garbled_files(tmp_path, case):
+    names, table = ["time", "v(a)"], [[0.0, 1.0], [1e-9, 2.0], [2e-9, 3.0]]
+    flags, points = "real", None
+    if case == "complex":
+        flags = "complex"
+    elif case == "truncated":
+        points = 4
+    elif case == "long":
+        points = 2
+    elif case == "names":
+        names = ["time", "v(a)", "v(b)"]
+    elif case == "time":
+        table[2][0] = 1e-9
+    elif case == "nan":
+        table[1][1] = float("nan")
+    path = raw_file(tmp_path / "a.raw", names, table, flags, points)
+    with pytest.raises(MeasurementError):
+        read_raw(path)
+
+
+def test_raw_refuses_a_missing_or_text_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_raw(tmp_path / "absent.raw")
+    (tmp_path / "text.raw").write_text("Title: test\nValues:\n 0 0\n")
+    with pytest.raises(MeasurementError):
+        read_raw(tmp_path / "text.raw")
 
 
 # held samples
@@ -351,3 +397,30 @@ def test_stress_of_a_missing_node_fails():
         device_stress(stress_record(), {"m1": ("d", "g", "absent", "b")})
     with pytest.raises(MeasurementError):
         device_stress(stress_record(), {})
+
+
+def test_forward_bias_follows_the_channel_type():
+    time = np.linspace(0, 1e-9, 11)
+    record = {"time": time, "d": np.full_like(time, -0.4), "s": np.zeros_like(time), "g": np.zeros_like(time),
+              "w": np.full_like(time, 3.0), "x": np.full_like(time, 3.5)}
+    stress = device_stress(record, {"mn": ("d", "g", "s", "0"), "mp": ("x", "g", "w", "w")}, pmos={"mp"})
+    assert stress["mn"]["forward"] == pytest.approx(0.4)
+    assert stress["mp"]["forward"] == pytest.approx(0.5)
+    swapped = device_stress(record, {"mn": ("d", "g", "s", "0"), "mp": ("x", "g", "w", "w")}, pmos={"mn"})
+    assert swapped["mn"]["forward"] == pytest.approx(0.0)
+    assert swapped["mp"]["forward"] == pytest.approx(0.0)
+
+
+def test_forward_bias_of_an_unknown_pmos_fails():
+    with pytest.raises(MeasurementError):
+        device_stress(stress_record(), {"m1": ("d", "g", "s", "b")}, pmos={"m2"})
+
+
+def test_worst_device_in_either_order():
+    low = {"vgs": 3.0, "vgd": 3.5, "vds": 1.0, "forward": 0.2}
+    high = {"vgs": 3.7, "vgd": 1.0, "vds": 1.0, "forward": 0.1}
+    assert worst_device({"a": low, "b": high}) == ("b", 3.7)
+    assert worst_device({"b": high, "a": low}) == ("b", 3.7)
+    assert worst_device({"a": low, "b": high}, ("forward",)) == ("a", 0.2)
+    with pytest.raises(MeasurementError):
+        worst_device({})

@@ -15,7 +15,7 @@ LAYOUT = ["layout/sampler.py", "layout/boot_drv.py", "layout/ota_fc.py", "layout
           "tools/layout_png.py"]
 PYTHON = ["benches/hold_measure.py", "flow/read_timing.py", "model/bench.py", "model/frequencies.py",
           "model/tolerance.py", "tools/crossings.py", "tools/floorplan.py", "tools/make_hold_loop.py",
-          "tools/merge_fingers.py", "tools/plots.py", "tools/record.py"]
+          "tools/make_stress_saves.py", "tools/merge_fingers.py", "tools/plots.py", "tools/record.py"]
 SHELL = ["tb/run_logic.sh", "flow/run_flow.sh", "tests/cosim/build_cosim.sh", ".ci/run", ".ci/setup"]
 
 
