@@ -17,14 +17,14 @@
 .save v(xdut.xbootdn.switch) v(xdut.xbootdn.top) v(xdut.xbootdp.bottom) v(xdut.xbootdp.middle) v(xdut.xbootdp.switch) v(xdut.xbootdp.top)
 .save v(xdut.xbootmn.bottom) v(xdut.xbootmn.middle) v(xdut.xbootmn.switch) v(xdut.xbootmn.top) v(xdut.xbootmp.bottom) v(xdut.xbootmp.middle)
 .save v(xdut.xbootmp.switch) v(xdut.xbootmp.top) v(xdut.xbootsn.bottom) v(xdut.xbootsn.middle) v(xdut.xbootsn.switch) v(xdut.xbootsn.top)
-.save v(xdut.xbootsp.bottom) v(xdut.xbootsp.middle) v(xdut.xbootsp.switch) v(xdut.xbootsp.top) v(xdut.xclkgen.calb) v(xdut.xclkgen.clkb)
-.save v(xdut.xclkgen.clkd) v(xdut.xclkgen.clkdb) v(xdut.xclkgen.cm2_in) v(xdut.xclkgen.cm2b_in) v(xdut.xclkgen.p1_in) v(xdut.xclkgen.p1_slow)
-.save v(xdut.xclkgen.p1_stack) v(xdut.xclkgen.p1_wait) v(xdut.xclkgen.p1b_in) v(xdut.xclkgen.p1e_stack) v(xdut.xclkgen.p2_in) v(xdut.xclkgen.p2_stack1)
-.save v(xdut.xclkgen.p2_stack2) v(xdut.xclkgen.p2b_in) v(xdut.xclkgen.pr_in) v(xdut.xclkgen.pr_stack_n) v(xdut.xclkgen.pr_stack_p) v(xdut.xclkgen.prb_in)
-.save v(xdut.xcmfb.botn) v(xdut.xcmfb.botp) v(xdut.xcmfb.topn) v(xdut.xcmfb.topp) v(xdut.xlatch.dn) v(xdut.xlatch.dp)
-.save v(xdut.xlatch.onb) v(xdut.xlatch.onbb) v(xdut.xlatch.opb) v(xdut.xlatch.opbb) v(xdut.xlatch.outn) v(xdut.xlatch.outp)
-.save v(xdut.xlatch.qns) v(xdut.xlatch.qps) v(xdut.xlatch.tail) v(xdut.xlscal.inb) v(xdut.xlsclk.inb) v(xdut.xlsdown.inb)
-.save v(xdut.xlslatch.inb) v(xdut.xlspre.inb) v(xdut.xlstrim0.inb) v(xdut.xlstrim1.inb) v(xdut.xlstrim2.inb) v(xdut.xlstrim3.inb)
-.save v(xdut.xlstrim4.inb) v(xdut.xlstrim5.inb) v(xdut.xn) v(xdut.xota.sinkn) v(xdut.xota.sinkp) v(xdut.xota.tail)
-.save v(xdut.xp) v(xdut.xtrim.s0) v(xdut.xtrim.s1) v(xdut.xtrim.s2) v(xdut.xtrim.s3) v(xdut.xtrim.s4)
-.save v(xdut.xtrim.s5) v(xdut.xtrim.sh)
+.save v(xdut.xbootsp.bottom) v(xdut.xbootsp.middle) v(xdut.xbootsp.switch) v(xdut.xbootsp.top) v(xdut.xclkgen.cal_mid) v(xdut.xclkgen.cal_slow)
+.save v(xdut.xclkgen.calb) v(xdut.xclkgen.clkb) v(xdut.xclkgen.clkd) v(xdut.xclkgen.clkdb) v(xdut.xclkgen.cm2_in) v(xdut.xclkgen.cm2b_in)
+.save v(xdut.xclkgen.p1_in) v(xdut.xclkgen.p1_late) v(xdut.xclkgen.p1_slow) v(xdut.xclkgen.p1_stack) v(xdut.xclkgen.p1_wait) v(xdut.xclkgen.p1b_in)
+.save v(xdut.xclkgen.p1e_stack) v(xdut.xclkgen.p2_in) v(xdut.xclkgen.p2_stack1) v(xdut.xclkgen.p2_stack2) v(xdut.xclkgen.p2b_in) v(xdut.xclkgen.pr_in)
+.save v(xdut.xclkgen.pr_stack_n) v(xdut.xclkgen.pr_stack_p) v(xdut.xclkgen.prb_in) v(xdut.xcmfb.botn) v(xdut.xcmfb.botp) v(xdut.xcmfb.topn)
+.save v(xdut.xcmfb.topp) v(xdut.xlatch.dn) v(xdut.xlatch.dp) v(xdut.xlatch.onb) v(xdut.xlatch.onbb) v(xdut.xlatch.opb)
+.save v(xdut.xlatch.opbb) v(xdut.xlatch.outn) v(xdut.xlatch.outp) v(xdut.xlatch.qns) v(xdut.xlatch.qps) v(xdut.xlatch.tail)
+.save v(xdut.xlscal.inb) v(xdut.xlsclk.inb) v(xdut.xlsdown.inb) v(xdut.xlslatch.inb) v(xdut.xlspre.inb) v(xdut.xlstrim0.inb)
+.save v(xdut.xlstrim1.inb) v(xdut.xlstrim2.inb) v(xdut.xlstrim3.inb) v(xdut.xlstrim4.inb) v(xdut.xlstrim5.inb) v(xdut.xn)
+.save v(xdut.xota.sinkn) v(xdut.xota.sinkp) v(xdut.xota.tail) v(xdut.xp) v(xdut.xtrim.s0) v(xdut.xtrim.s1)
+.save v(xdut.xtrim.s2) v(xdut.xtrim.s3) v(xdut.xtrim.s4) v(xdut.xtrim.s5) v(xdut.xtrim.sh)

@@ -31,23 +31,32 @@ xmp_cm2 CM2 cm2_in AVDD AVDD sg13_hv_pmos w=6u l=0.4u ng=2 $ 50 fF of CMFB switc
 xmn_cm2b CM2B cm2b_in VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 $ 50 fF of CMFB switches
 xmp_cm2b CM2B cm2b_in AVDD AVDD sg13_hv_pmos w=6u l=0.4u ng=2 $ 50 fF of CMFB switches
 
-* invert CAL with a slow rise
-* calb must stay under the nmos threshold until clkd is high, or P1E dips when CAL
-* falls together with a rising clock edge at the end of calibration.
-xmn_calb calb CAL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast fall forces P1E on at once
-xmp_calb calb CAL AVDD AVDD sg13_hv_pmos w=0.5u l=5u ng=1 $ weak and long, so calb rises well after clkd
+* delay the rise of the CAL complement
+* calb must stay under the nmos threshold until clkdb has fallen, or P1E dips when CAL falls
+* together with a rising clock edge at the end of calibration. The delay is taken on cal_slow,
+* which drives only a small inverter, and a full inverter drives calb, because the wide P1E driver
+* gates on calb pump any weakly held node beyond the rails.
+xmn_cals cal_slow CAL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast fall forces P1E on at once
+xmp_cals cal_slow CAL AVDD AVDD sg13_hv_pmos w=0.5u l=10u ng=1 $ weak and long, so calb rises about 3 ns after clkdb falls
+xmn_calm cal_mid cal_slow VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ light load on the slow node
+xmp_calm cal_mid cal_slow AVDD AVDD sg13_hv_pmos w=2u l=0.4u ng=1 $ light load on the slow node
+xmn_calb calb cal_mid VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ holds 50 fF of P1E driver gates at the rails
+xmp_calb calb cal_mid AVDD AVDD sg13_hv_pmos w=8u l=0.4u ng=2 $ holds 50 fF of P1E driver gates at the rails
 
 * drive P1E, held on through calibration
+* The calb device sits next to VSS, so its channel stays at ground in normal operation.
 xmp_p1ea P1E clkdb AVDD AVDD sg13_hv_pmos w=16u l=0.4u ng=4 $ 150 fF of summing node switch gates
 xmp_p1ec P1E calb AVDD AVDD sg13_hv_pmos w=8u l=0.4u ng=2 $ holds P1E against clock coupling in calibration
-xmn_p1ec P1E calb p1e_stack VSS sg13_hv_nmos w=16u l=0.45u ng=4 $ series pair, twice the width of a single driver
-xmn_p1ea p1e_stack clkdb VSS VSS sg13_hv_nmos w=16u l=0.45u ng=4 $ series pair, twice the width of a single driver
+xmn_p1ea P1E clkdb p1e_stack VSS sg13_hv_nmos w=16u l=0.45u ng=4 $ series pair, twice the width of a single driver
+xmn_p1ec p1e_stack calb VSS VSS sg13_hv_nmos w=16u l=0.45u ng=4 $ series pair, twice the width of a single driver
 
 * delay the fall of P1, off in calibration
-xmn_p1sa p1_slow clkdb VSS VSS sg13_hv_nmos w=1u l=1.5u ng=1 $ long channel sets the P1E to P1 gap
+* The weak pull-down is narrow and short, and the clocked pmos sits at AVDD, so that little
+* channel charge reaches p1_slow when clkdb rises and the node stays near the rails.
+xmn_p1sa p1_slow clkdb VSS VSS sg13_hv_nmos w=0.5u l=0.55u ng=1 $ weak, sets the P1E to P1 gap
 xmn_p1sc p1_slow CAL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ static, minimum drive
-xmp_p1sc p1_stack CAL AVDD AVDD sg13_hv_pmos w=4u l=0.4u ng=1 $ series pair, twice the unit width
-xmp_p1sa p1_slow clkdb p1_stack AVDD sg13_hv_pmos w=4u l=0.4u ng=1 $ series pair, twice the unit width
+xmp_p1sc p1_slow CAL p1_stack AVDD sg13_hv_pmos w=4u l=0.4u ng=1 $ series pair, twice the unit width
+xmp_p1sa p1_stack clkdb AVDD AVDD sg13_hv_pmos w=4u l=0.4u ng=1 $ series pair, twice the unit width
 
 * drive P1 and P1B
 xmn_p1i p1_in p1_slow VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 $ fanout of three into two drivers and the P2 delay
@@ -76,8 +85,12 @@ xmn_prb PRB prb_in VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 $ 60 fF of reset gate
 xmp_prb PRB prb_in AVDD AVDD sg13_hv_pmos w=6u l=0.4u ng=2 $ 60 fF of reset gate
 
 * delay the rise of P2 behind P1, off in calibration
-xmn_p1w p1_wait p1_in VSS VSS sg13_hv_nmos w=0.5u l=2.4u ng=1 $ long channel sets the P1 to P2 gap
-xmp_p1w p1_wait p1_in AVDD AVDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ rise has no timing role
+* The delay is taken on p1_late, and a full inverter drives p1_wait, because the pmos stack that
+* p1_wait switches pulls a weakly held gate below ground.
+xmn_p1l p1_late p1_slow VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ fall has no timing role
+xmp_p1l p1_late p1_slow AVDD AVDD sg13_hv_pmos w=0.5u l=0.7u ng=1 $ weak, sets the P1 to P2 gap
+xmn_p1w p1_wait p1_late VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ holds the P2 stack gates at the rails
+xmp_p1w p1_wait p1_late AVDD AVDD sg13_hv_pmos w=4u l=0.4u ng=1 $ holds the P2 stack gates at the rails
 xmn_p2c p2b_in CLK VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ fast fall, so P2 opens first
 xmn_p2w p2b_in p1_wait VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ unit drive
 xmn_p2k p2b_in CAL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ static, minimum drive
@@ -98,11 +111,13 @@ xc1 clkb VSS cparasitic c=2f $ estimated route
 xc2 clkd VSS cparasitic c=3f $ estimated route
 xc3 clkdb VSS cparasitic c=5f $ estimated route
 xc4 cm2b_in VSS cparasitic c=3f $ estimated route
-xc5 calb VSS cparasitic c=3f $ estimated route
-xc6 p1_slow VSS cparasitic c=3f $ estimated route
-xc7 p1_in VSS cparasitic c=3f $ estimated route
-xc8 pr_in VSS cparasitic c=2f $ estimated route
-xc9 p1_wait VSS cparasitic c=2f $ estimated route
-xc10 p2b_in VSS cparasitic c=3f $ estimated route
+xc5 cal_slow VSS cparasitic c=1f $ estimated route
+xc6 calb VSS cparasitic c=3f $ estimated route
+xc7 p1_slow VSS cparasitic c=3f $ estimated route
+xc8 p1_in VSS cparasitic c=3f $ estimated route
+xc9 pr_in VSS cparasitic c=2f $ estimated route
+xc10 p1_late VSS cparasitic c=1f $ estimated route
+xc11 p1_wait VSS cparasitic c=2f $ estimated route
+xc12 p2b_in VSS cparasitic c=3f $ estimated route
 
 .ends clkgen

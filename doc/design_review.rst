@@ -228,6 +228,11 @@ front-end deck at slow_hot and a repeated clean-clone CI run.
      - Open. The mend is in the drivers themselves (the charge that xmstart dumps into BOTTOM) and
        needs both driver cells redrawn.
      - hold.stress_max_v at every corner; switch_stress stays in signoff/pending.
+   * - calb, held by a weak pull-up, was pumped to 5.86 V at fast_hot, and no bench looked inside
+       clkgen.
+     - high
+     - Full inverters drive calb and p1_wait.
+     - device_stress at every corner, open at fast_hot (3.781 V).
    * - CI barely landed on a 2-core machine: a clean-clone run pinned to 2 cores took 203
        CPU-minutes and later 168, against a budget of 150.
      - high

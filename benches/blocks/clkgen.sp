@@ -8,9 +8,10 @@ vavdd avdd0 0 pwl(0 0 2n {vdd})
 vsense avdd0 avdd 0
 vdvdd dvdd 0 pwl(0 0 2n {vddl})
 
-* pins, normal mode for two periods, then calibration with one PRE pulse
+* pins, normal mode for two periods, then calibration with one PRE pulse, which ends on a
+* rising clock edge
 vclk clkpin 0 pulse(0 {vddl} 5n 0.2n 0.2n 49.8n 100n)
-vcal calpin 0 pwl(0 0 230n 0 230.2n {vddl})
+vcal calpin 0 pwl(0 0 230n 0 230.2n {vddl} 505n {vddl} 505.2n 0)
 vpre prepin 0 pwl(0 0 305n 0 305.2n {vddl} 405n {vddl} 405.2n 0)
 
 * kit buffers and up shifters
@@ -94,8 +95,13 @@ xcn3 pren 0 cparasitic c=10f
 .meas tran delay_pre_pr trig v(prepin) val={vddl/2} rise=1 targ v(pr) val={vdd/2} td=300n rise=1
 .meas tran avdd_current avg i(vsense) from=100n to=200n
 
+* check that P1E stays on when calibration ends on a rising clock edge
+* calb must not reach the nmos threshold before clkdb has fallen, or the P1E pull-down conducts.
+.meas tran cal_end_p1e_min min v(p1e) from=505n to=550n
+.meas tran cal_end_margin trig v(xdut.clkdb) val={vdd/2} td=505n fall=1 targ v(xdut.calb) val=0.5 td=505n rise=1
+
 .control
-save clkpin prepin p1 p1b p1e p2 p2b pr prb cm1 cm2 cm2b i(vsense)
-tran 10p 500n
+save clkpin prepin p1 p1b p1e p2 p2b pr prb cm1 cm2 cm2b xdut.calb xdut.clkdb i(vsense)
+tran 10p 560n
 .endc
 .end

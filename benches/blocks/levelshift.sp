@@ -35,6 +35,12 @@ xbdown downbuf downout dvdd 0 sg13g2_buf_1
 .meas tran upb_high min v(upoutb) from=190n to=205n
 .meas tran upb_low max v(upoutb) from=140n to=155n
 
+* up shifter, kicks beyond the rails at the input edges
+.meas tran up_min min v(upout) from=100n to=210n
+.meas tran up_max max v(upout) from=100n to=210n
+.meas tran upb_min min v(upoutb) from=100n to=210n
+.meas tran upb_max max v(upoutb) from=100n to=210n
+
 * down shifter, input to output and to the buffer
 .meas tran down_rise_delay trig v(downin) val={vdd/2} td=100n rise=1 targ v(downout) val={vddl/2} td=100n rise=1
 .meas tran down_fall_delay trig v(downin) val={vdd/2} td=100n fall=1 targ v(downout) val={vddl/2} td=100n fall=1

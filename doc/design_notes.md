@@ -232,6 +232,58 @@ that made them, and all of them come from schematic simulations unless they say 
   because its rise came from the clock and not from P2. A slow-rising CAL complement now gates
   P1E, at the cost of two devices.
 - **Flip gate at 299 ohm at slow_hot** with 20/40 um devices. 24/48 um gives 251 ohm.
+- **calb pumped 2.3 V over AVDD every period.** The slow-rising CAL complement of the note above was
+  held by its 0.5/5 um pull-up alone, and the gates of the P1E driver (xmn_p1ec, 16/0.45 um, and
+  xmp_p1ec) hang on it. Their channels and overlaps coupled calb to P1E and to the stack node, which
+  swing rail to rail, so calb swung between 1.78 and 5.86 V at fast_hot and between 1.67 and 5.35 V
+  at typical, xmn_calb saw 5.86 V and the p+ drain of the pull-up stood 2.26 V over its n-well. At
+  each hold edge calb sat near 1.8 V, which turned xmp_p1ec on against the pull-down and left P1E at
+  72 mV 3.4 ns after the edge at fast_hot. The hold bench's new device_stress row showed it (5.861 V
+  at fast_hot and 5.351 V at typical, signoff sim of the hold bench on 8a2cab0); no bench had looked
+  inside clkgen before. The delay is now taken on cal_slow, which drives only a small inverter, and
+  calb comes from a 4/8 um inverter. The calb device of the P1E pull-down moved next to VSS, so its
+  channel stays at ground in normal operation. calb now stays within 3.526 to 3.656 V at fast_hot,
+  P1E is at 0.3 mV 3.4 ns after the hold edge, and calb rises 2.9 to 4.3 ns after clkdb falls when
+  calibration ends on a rising clock edge (cal_end_margin of benches/blocks/clkgen.sp run by hand at
+  the four corners, 1.0 to 1.7 ns before), with no dip of P1E. P1E now falls in 0.12 ns instead of
+  0.21 ns at typical.
+- **p1_wait 1.1 V below ground.** The long-channel inverter that delayed P2 (0.5/2.4 um pull-down)
+  also held the gates of the P2 stack, whose 8 um pmos pulled p1_wait to -1.10 V at fast_hot when it
+  turned on, so xmp_p1w saw 4.70 V. The delay is now taken on p1_late, a slow-rising inverter of
+  p1_slow that drives a 2/4 um inverter onto p1_wait. p1_wait stays above -0.083 V.
+- **clockb 0.37 V below ground.** The complementary output of the CLK shifter has no load, and when
+  CLK falls the overlap of xmn1 pulls it below ground before xmp1 takes it up: -0.369 V at fast_hot
+  and -0.449 V at typical, so xlsclk.xmp2 saw 3.97 V. An 8 fF cap_cmim from inb to OUTB in ls_up
+  returns that charge a gate delay later and leaves -0.079 V at fast_hot. OUT gets no such
+  capacitor, because IN, the only node that moves against inb, moves before inb lets go of OUT. In
+  the whole circuit a second capacitor from IN to OUT deepened the clock's own undershoot (-0.125 V
+  against -0.112 V at fast_hot).
+- **device_stress still unmet at fast_hot.** After the mends above, the row reads 3.465, 3.186 and
+  3.148 V at typical, slow_cold and slow_hot, and 3.781 V at fast_hot (signoff sim of the hold bench
+  at every corner on the committed phase generator). What is left at fast_hot is the edge overshoot
+  of every switching node: an input edge of 100 to 200 ps pushes each inverter output 50 to 180 mV
+  beyond its rail through the gate capacitance of its own devices before the output moves, and at
+  AVDD = 3.6 V any such node puts its driver over the 3.6 V of the row. Each attempt was run with
+  the hold bench at fast_hot.
+  - Attempt 1: calb and p1_wait from full inverters (2/4 um and 1/2 um), the calb device of the P1E
+    stack next to VSS, the capacitor in ls_up. 3.849 V, set by p1_slow, which the channel charge of
+    its 1/1.5 um pull-down and of the clocked pmos of its pull-up lifted 0.25 V over AVDD when clkdb
+    rose. switch_stress 3.691 V.
+  - Attempt 2: the p1_slow pull-down narrowed and shortened to 0.5/0.55 um with the P1 to P2 delay
+    retimed (xmp_p1l 0.5/0.7 um), the clocked pmos of the p1_slow pull-up moved to AVDD, and the
+    calb and p1_wait inverters doubled. 3.781 V, set by clkb, which the 1/2.6 um pull-down of the
+    clock inverter pulls 0.18 V below ground when CLK falls. switch_stress 3.691 V. Kept.
+  - Attempt 3: attempt 2 with the clkb pull-down at 0.5/1.3 um, which carries a quarter of the gate
+    charge for the same delay. 3.756 V, set by the CLK shifter's own output, which undershot by
+    0.156 V on the lighter load, and switch_stress read 3.692 V, over its listed 3.691 V, because
+    the dummy drivers' xmcharge follows the P1 and P1B edges to within a millivolt. Not kept.
+
+  The row stays open in signoff/pending. In benches/blocks/clkgen.sp, run by hand at the four
+  corners, the P1E to P1 and P1E to P2 gaps grew by up to 0.17 ns, the gaps from P1 and PR to P2 and
+  P2B shrank by up to 0.095 ns, and the CMFB and rising-edge gaps moved by 0.03 ns or less. The P1
+  to P2 gap at half swing is at least 0.581 ns (0.585 ns before, both at slow_cold). In the hold
+  bench the P2 delay at slow_hot went from 3.33 to 3.22 ns and the pedestal spread at fast_hot from
+  0.091 to 0.076 mV.
 
 ## Calibration logic
 
