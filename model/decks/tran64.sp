@@ -10,8 +10,10 @@ ibias avdd ibias pwl(0 0 100n {ibias})
 
 * clock through 50 ohm and the logic's buffer
 * The 1 ns edges are written in quarters. With one segment, a falling edge at fast_hot
-* stopped the transient in a few runs of four (see the design notes).
-vclock clock_source 0 pwl(0 0 10n 0 10.25n {0.25*vddl} 10.5n {0.5*vddl} 10.75n {0.75*vddl} 11n {vddl} 60n {vddl} 60.25n {0.75*vddl} 60.5n {0.5*vddl} 60.75n {0.25*vddl} 61n 0 110n 0) r=10n
+* stopped the transient in a few runs of four (see the design notes). A point 2 ns ahead of
+* each edge lets every edge start from the same time step, so that no held sample carries a
+* numerical error of its own.
+vclock clock_source 0 pwl(0 0 8n 0 10n 0 10.25n {0.25*vddl} 10.5n {0.5*vddl} 10.75n {0.75*vddl} 11n {vddl} 58n {vddl} 60n {vddl} 60.25n {0.75*vddl} 60.5n {0.5*vddl} 60.75n {0.25*vddl} 61n 0 110n 0) r=10n
 rclock clock_source clock_driver 50
 xbufclk clk clock_driver bench_dvdd 0 sg13g2_buf_1
 

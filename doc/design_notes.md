@@ -466,6 +466,21 @@ that made them, and all of them come from schematic simulations unless they say 
   DAC from their schematics, and the drawn pair is signed off in its own configurations only.
   The whole circuit on the drawn pair stays open until the coherent transient's floor holds
   with margin on the drawn netlists.
+- **Single held samples 20 uV off after the phase generator changed.** In the clean CI run of
+  511b394 the coherent transient's even-bin floor read -123.4 dBc at slow_cold and -120.1 dBc at
+  fast_hot, 19.7 and 14.7 dB under its third harmonic, so the model bench did not measure the
+  agreement there. After a fit of the signal and its third harmonic, one or two held samples lay
+  about 20 uV off (sample 31 at slow_cold, 32 and 63 at fast_hot) and the rest within 3 uV. Hand
+  runs of the sign-off deck at fast_hot with one change of the phase generator undone at a time left
+  floors of -122.5 to -131.9 dBc, three of them with a single other sample 9 to 22 uV off, so no one
+  device was the cause. Near each clock edge the steps differed from period to period (17, 16, 33,
+  39 ps after the first breakpoint of the edge of sample 0, 43, 25, 50, 59 ps at sample 32), because
+  the last 2 ns step before the edge ended at a different point each time. The clock now has a
+  breakpoint 2 ns ahead of each edge. At fast_hot the floor then read -135.0 dBc with the new phase
+  generator and -134.4 dBc with the old one, which read -134.4 dBc without the breakpoint too, in
+  511 s and 503 s of CPU against 522 s and 498 s (hand runs, four at a time). The model bench at
+  every corner (signoff sim) reads floors of -135.0 to -144.0 dBc and agreement within 0.07 to 1.17
+  dB.
 
 ## CPU time
 
